@@ -1,0 +1,85 @@
+// Line phase sequencer for one carmine-column channel, 20 MHz clock, 400 clocks a line.
+`timescale 1ns / 1ps
+
+module carmine_sequencer (
+  input  logic       clk,
+  input  logic       rst_n,      // synchronous, active low
+  input  logic [1:0] gain_code,  // 0, 1, 2, 3 for gain 1, 2, 4, 8
+  output logic       rst,
+  output logic       samp,
+  output logic       pre,
+  output logic       rd_b,
+  output logic       wr_r,
+  output logic       wr_s,
+  output logic       rd_r,
+  output logic       rd_s,
+  output logic       rd,
+  output logic       ph1e,
+  output logic       ph1,
+  output logic       ph2,
+  output logic [3:0] gain,       // unit groups of 1, 1, 2 and 4 Cu
+  output logic       line_start
+);
+
+  localparam logic [8:0] LAST = 9'd399;       // 400 clocks a line
+  localparam logic [8:0] GAIN_LOAD = 9'd44;   // one clock inside ph1
+
+  logic [8:0] count;
+  logic [8:0] next_count;
+  logic [1:0] gain_held;
+
+  // PHASE TABLE
+  // Each phase is decoded from the count of the next clock and registered, so the
+  // outputs are glitch free and a phase is high exactly on the clocks listed.
+  function automatic logic [11:0] phases(input logic [8:0] tick);
+    logic in_rst, in_samp, in_pre, in_rd_b, in_wr_r, in_wr_s;
+    logic in_rd_r, in_rd_s, in_rd, in_ph1e, in_ph1, in_ph2;
+    in_rst  = tick < 20;
+    in_samp = (tick >= 22 && tick < 40) || (tick >= 302 && tick < 320);
+    in_pre  = tick == 41 || tick == 81 || tick == 282 || tick == 322;
+    in_rd_b = (tick >= 284 && tick < 300) || (tick >= 324 && tick < 340);
+    in_wr_r = tick >= 284 && tick < 299;
+    in_wr_s = tick >= 324 && tick < 339;
+    in_rd_r = tick >= 43 && tick < 80;
+    in_rd_s = tick >= 83 && tick < 280;
+    in_rd   = (tick >= 43 && tick < 79) || (tick >= 83 && tick < 279);
+    in_ph1e = tick >= 43 && tick < 78;
+    in_ph1  = tick >= 43 && tick < 79;
+    in_ph2  = tick >= 81 || tick < 42;
+    return {in_rst, in_samp, in_pre, in_rd_b, in_wr_r, in_wr_s,
+            in_rd_r, in_rd_s, in_rd, in_ph1e, in_ph1, in_ph2};
+  endfunction
+
+  function automatic logic [3:0] thermometer(input logic [1:0] code);
+    return {code == 2'd3, code >= 2'd2, code >= 2'd1, 1'b1};
+  endfunction
+
+  assign next_count = (count == LAST) ? 9'd0 : count + 9'd1;
+
+  // LINE COUNTER AND PHASES
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      count <= LAST;
+      {rst, samp, pre, rd_b, wr_r, wr_s, rd_r, rd_s, rd, ph1e, ph1, ph2} <= '0;
+      line_start <= 1'b0;
+    end else begin
+      count <= next_count;
+      {rst, samp, pre, rd_b, wr_r, wr_s, rd_r, rd_s, rd, ph1e, ph1, ph2} <= phases(next_count);
+      line_start <= next_count == 0;
+    end
+  end
+
+  // GAIN CODE
+  // The bank groups move only while ph1 holds the OTA in reset and the transfer
+  // follower drives the bank line, so no held charge is disturbed.
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      gain_held <= 2'd0;
+      gain <= 4'b0001;
+    end else begin
+      gain_held <= gain_code;
+      if (next_count == GAIN_LOAD) gain <= thermometer(gain_held);
+    end
+  end
+
+endmodule
