@@ -1,19 +1,56 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlists sim check clean
+.PHONY: all netlists rtl python sim check test signoff pending clean
+
+all: netlists rtl python
+
+python: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy scipy pytest matplotlib
+	touch $@
 
 netlists: $(NETLISTS)
+
+rtl: build/sequencer.vvp
 
 # xschem writes nothing when its home folder is missing, and CI runs with an empty HOME
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEM_RC) -n -s -q -x \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
-	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+build/sequencer.vvp: rtl/carmine_sequencer.sv benches/sequencer_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
+
+# SIMULATION
+# The frames bench at typical: whole channel from the sequencer.
+sim: all
+	@mkdir -p build/sim
+	signoff sim signoff/carmine.toml frames --corner tt | tee build/sim/frames.log
+	$(PYTHON) -m carmine.plot_frames build/sim/frames.log doc/frames_tt.png
+
+# CHECK
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+check: test signoff pending
 
 clean:
 	rm -rf build

@@ -1,0 +1,44 @@
+line: whole channel from the sequencer, a dark line then a full-scale line at gain 8
+
+.include $ROOT/spice/carmine_channel.spice
+.include $ROOT/benches/common/levels.sp
+
+* PHOTODIODE
+* Line 1 is the first after reset, whose output is not valid. Line 2 is dark and
+* line 3 takes 0.22 nA for 0.15 V over the 14 us interval.
+ipd pix 0 pwl(0 0 40.7u 0 40.8u 221.8p)
+xcpd pix 0 sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9 MF=1 m=1
+
+* SEQUENCER AT GAIN 8
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+vrstn rst_n 0 pwl(0 0 0.48u 0 0.481u {vdd})
+vgc0 gc0 0 {vdd}
+vgc1 gc1 0 {vdd}
+.include $ROOT/benches/common/sequencer.sp
+
+xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd ph1e ph1 ph2
++ gain0 gain1 gain2 gain3 outp outn carmine_channel
+.include $ROOT/benches/common/mux_load.sp
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(pix) v(samp)
+tran 5n 74.5u 0 20n
+let vout_diff = v(outp) - v(outn)
+
+meas tran pix_reset find v(pix) when v(samp)=0.9 fall=5
+meas tran pix_signal find v(pix) when v(samp)=0.9 fall=6
+meas tran out_dark find vout_diff at=54.4u
+meas tran out_light find vout_diff at=74.4u
+meas tran outp_light find v(outp) at=74.4u
+meas tran outn_light find v(outn) at=74.4u
+
+let step = pix_reset - pix_signal
+let err = ((out_light - out_dark) / (8 * step) - 1) * 100
+let cm = (outp_light + outn_light) / 2
+echo "line_error_pct = $&err"
+echo "dark_v = $&out_dark"
+echo "out_cm_v = $&cm"
+.endc
+
+.end

@@ -1,0 +1,41 @@
+startup: whole channel from a supply ramp, output common mode at the end of the second line
+
+.include $ROOT/spice/carmine_channel.spice
+.include $ROOT/benches/common/phases.sp
+
+* The supply, the references and the bias reference ramp up together over 2 us
+* from zero, and the line phases run from the start.
+vdd vdd 0 pwl(0 0 2u {vdd})
+vrsts vrst_s 0 pwl(0 0 2u 1.2)
+rvrst vrst_s vrst 50
+vcms vcm_s 0 pwl(0 0 2u 0.85)
+rvcm vcm_s vcm 50
+vrefps refp_s 0 pwl(0 0 2u 0.55)
+rrefp refp_s refp 50
+vrefns refn_s 0 pwl(0 0 2u 1.15)
+rrefn refn_s refn 50
+ibias vdd ibias pwl(0 0 2u 10u)
+
+ipd pix 0 0
+xcpd pix 0 sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9 MF=1 m=1
+
+vq_gain0 gain0 0 {vdd}
+vq_gain1 gain1 0 {vdd}
+vq_gain2 gain2 0 {vdd}
+vq_gain3 gain3 0 {vdd}
+
+xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd ph1e ph1 ph2
++ gain0 gain1 gain2 gain3 outp outn carmine_channel
+.include $ROOT/benches/common/mux_load.sp
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 5n 40u 0 20n uic
+meas tran outp_end find v(outp) at=39.95u
+meas tran outn_end find v(outn) at=39.95u
+let cm_error = ((outp_end + outn_end) / 2 - 0.85) * 1000
+echo "cm_error_mv = $&cm_error"
+.endc
+
+.end
