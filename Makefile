@@ -36,9 +36,8 @@ build/sequencer.vvp: rtl/carmine_sequencer.sv benches/sequencer_cosim.sv
 # SIMULATION
 # The frames bench at typical: whole channel from the sequencer.
 sim: all
-	@mkdir -p build/sim
-	signoff sim signoff/carmine.toml frames --corner tt | tee build/sim/frames.log
-	$(PYTHON) -m carmine.plot_frames build/sim/frames.log doc/frames_tt.png
+	signoff sim signoff/carmine.toml frames --corner tt
+	$(PYTHON) -m carmine.plot_frames build/signoff/carmine.sim.frames/spec/frames/tt/run.log doc/frames_tt.png
 
 # CHECK
 test: all

@@ -77,11 +77,19 @@ echo "dark_v = $&dark"
 let k = 1
 while k < 5
   let err = ((vout[k] - dark) / (8 * pixstep[k]) - 1) * 100
+  let pixel_mv = pixstep[k] * 1000
+  let output_mv = (vout[k] - dark) * 1000
   echo "line_error_pct = $&err"
+  echo "g8_pixel_mv = $&pixel_mv"
+  echo "g8_output_mv = $&output_mv"
   let k = k + 1
 end
 let err1 = ((vout[5] - dark) / pixstep[5] - 1) * 100
+let pixel1_mv = pixstep[5] * 1000
+let output1_mv = (vout[5] - dark) * 1000
 echo "gain1_error_pct = $&err1"
+echo "g1_pixel_mv = $&pixel1_mv"
+echo "g1_output_mv = $&output1_mv"
 .endc
 
 .end

@@ -48,14 +48,14 @@ save v(outp) v(outn) v(xcds.linep) v(ratio)
 tran 5n 193.95u 0 20n
 let vout_diff = v(outp) - v(outn)
 
-* Bank line step: signal level at the end of rd_s less reset level at the end
-* of ph1, both as the follower drove them.
+* Bank line step: signal level less reset level, each just before rd opens (at
+* 3.95 and 13.95 us of the line), as the follower drove them.
 let linestep = vector(8)
 let vout = vector(8)
 let k = 1
 while k < 9
-  let t_reset = k * 20u + 23.9u
-  let t_valid = k * 20u + 33.9u
+  let t_reset = k * 20u + 23.94u
+  let t_valid = k * 20u + 33.94u
   meas tran line_reset find v(xcds.linep) at=$&t_reset
   meas tran line_signal find v(xcds.linep) at=$&t_valid
   meas tran out_valid find vout_diff at=$&t_valid

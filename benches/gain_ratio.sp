@@ -29,18 +29,19 @@ xcds in vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(in)
+save v(outp) v(outn) v(xcds.linep)
 tran 5n 113.95u 0 20n
 let vout_diff = v(outp) - v(outn)
 
+* Bank line levels just before rd opens at 3.95 and 13.95 us of the line
 let step = vector(4)
 let vout = vector(4)
 let k = 1
 while k < 5
-  let t_reset = k * 20u + 23.9u
-  let t_valid = k * 20u + 33.9u
-  meas tran in_reset find v(in) at=$&t_reset
-  meas tran in_signal find v(in) at=$&t_valid
+  let t_reset = k * 20u + 23.94u
+  let t_valid = k * 20u + 33.94u
+  meas tran in_reset find v(xcds.linep) at=$&t_reset
+  meas tran in_signal find v(xcds.linep) at=$&t_valid
   meas tran out_valid find vout_diff at=$&t_valid
   let step[k - 1] = in_reset - in_signal
   let vout[k - 1] = out_valid

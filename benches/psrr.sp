@@ -1,0 +1,46 @@
+psrr: CDS stage and transfer follower at gain 8, 10 mV of 100 kHz on the supply, held output
+
+.include $ROOT/spice/cds_stage.spice
+.include $ROOT/benches/common/phases.sp
+
+* SUPPLY WITH RIPPLE
+* The ripple runs from the start. The fit over the valid window of line 3 takes
+* out what earlier samples stored as a constant, and keeps what reaches the
+* held output continuously.
+vdd vdd 0 sin({vdd} 10m 100k)
+vrsts vrst_s 0 1.2
+rvrst vrst_s vrst 50
+vcms vcm_s 0 0.85
+rvcm vcm_s vcm 50
+vrefps refp_s 0 0.55
+rrefp refp_s refp 50
+vrefns refn_s 0 1.15
+rrefn refn_s refn 50
+ibias vdd ibias 10u
+
+* Dark pixel: the follower input stays at the reset level, held by 1 pF.
+vxin xin_s 0 1.2
+rxin xin_s xin 100k
+xcxin xin 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+xf2 xin f2out nbias vdd 0 transfer_follower
+
+vq_gain0 gain0 0 {vdd}
+vq_gain1 gain1 0 {vdd}
+vq_gain2 gain2 0 {vdd}
+vq_gain3 gain3 0 {vdd}
+
+xbias ibias nbias pbias ncas pcas vcmfb vdd 0 bias
+xcds f2out vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn
++ nbias pbias ncas pcas vcmfb vdd 0 cds_stage
+.include $ROOT/benches/common/mux_load.sp
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 5n 53.95u 0 10n
+let vout_diff = v(outp) - v(outn)
+linearize vout_diff
+wrdata psrr_output.txt vout_diff
+.endc
+
+.end

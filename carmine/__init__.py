@@ -1,0 +1,1 @@
+"""Measurement, plotting and model code of the carmine-column channel."""

@@ -1,0 +1,185 @@
+"""Integration, CDS weighting and referral of .noise spectra."""
+
+import math
+
+import numpy as np
+
+
+# NGSPICE OUTPUT
+
+def read_raw(path):
+    """The vectors of an ascii ngspice raw file, as a dictionary of real arrays."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+
+    header = {}
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    if index == len(lines):
+        raise ValueError(f"{path}: no variable list")
+    if "complex" in header.get("Flags", ""):
+        raise ValueError(f"{path}: complex data, expected a noise spectrum")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: variable or point count missing") from None
+    if count < 1 or points < 2:
+        raise ValueError(f"{path}: {count} variables and {points} points")
+
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        fields = line.split()
+        if len(fields) < 2 or fields[0] != str(len(names)):
+            raise ValueError(f"{path}: garbled variable line {line!r}")
+        names.append(fields[1])
+    index += 1 + count
+    if len(names) != count or index >= len(lines) or lines[index].strip() != "Values:":
+        raise ValueError(f"{path}: variable list cut short")
+
+    tokens = " ".join(lines[index + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{path}: {len(tokens)} values, expected {points * (count + 1)}")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise ValueError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise ValueError(f"{path}: point indices out of order")
+    values = table[:, 1:]
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a value is not finite")
+    return {name: values[:, column] for column, name in enumerate(names)}
+
+
+def read_figures(text, names):
+    """Figures printed as 'name = number', the last of each name; every name must be there."""
+    figures = {}
+    for line in text.splitlines():
+        key, equals, value = line.partition("=")
+        key = key.strip()
+        if equals and key in names:
+            try:
+                figures[key] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise ValueError(f"garbled figure line {line!r}") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError("figures missing from the log: " + ", ".join(missing))
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise ValueError("figures that are not finite: " + ", ".join(bad))
+    return figures
+
+
+def split_spectrum(vectors):
+    """Frequency, total and flicker output noise densities (V^2/Hz) of one noise run.
+
+    The flicker part is the sum of every generator whose name ends in 1overf, which
+    ngspice saves when the analysis is given points per summary.
+    """
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in vectors:
+            raise ValueError(f"noise output lacks {name}")
+    flicker_names = [name for name in vectors if name.endswith("1overf")]
+    if not flicker_names:
+        raise ValueError("noise output holds no flicker generators")
+    frequency = np.asarray(vectors["frequency"], dtype=float)
+    total = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
+    flicker = sum(np.asarray(vectors[name], dtype=float) ** 2 for name in flicker_names)
+    if np.any(flicker > total * (1 + 1e-6) + 1e-40):
+        raise ValueError("flicker part exceeds the total spectrum")
+    return frequency, total, np.minimum(flicker, total)
+
+
+# INTEGRATION
+
+def _check_grid(frequency, density):
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise ValueError("frequency and density must be one-dimensional and of equal length")
+    if not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
+        raise ValueError("frequency must be positive and rising")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError("density must be finite and not negative")
+    return frequency, density
+
+
+def band_integrals(frequency, density):
+    """Integral of the density over each interval of the grid, taken as a power law in between."""
+    frequency, density = _check_grid(frequency, density)
+    low, high = frequency[:-1], frequency[1:]
+    start, end = density[:-1], density[1:]
+    ratio = high / low
+    trapezoid = 0.5 * (start + end) * (high - low)
+
+    positive = (start > 0) & (end > 0)
+    result = trapezoid.copy()
+    slope = np.zeros_like(start)
+    slope[positive] = np.log(end[positive] / start[positive]) / np.log(ratio[positive])
+    near_minus_one = positive & (np.abs(slope + 1) < 1e-9)
+    power = positive & ~near_minus_one
+    result[near_minus_one] = start[near_minus_one] * low[near_minus_one] * np.log(ratio[near_minus_one])
+    exponent = slope[power] + 1
+    result[power] = start[power] * low[power] * np.expm1(exponent * np.log(ratio[power])) / exponent
+    return result
+
+
+def cds_weight(frequency, interval, share=1.0):
+    """Mean of the CDS difference filter 4 sin^2(pi f dt) over each interval of the grid, times share.
+
+    The interval mean stands in for the filter because its ripple is far finer than the
+    grid above 1/dt. One of the two samples carries a share of 0.5.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    if interval <= 0:
+        raise ValueError("the sampling interval must be positive")
+    low, high = frequency[:-1], frequency[1:]
+    argument = 2 * np.pi * interval
+    mean_cos = (np.sin(argument * high) - np.sin(argument * low)) / (argument * (high - low))
+    return share * (2 - 2 * mean_cos)
+
+
+def sampled_variance(frequency, total, flicker=None, interval=None):
+    """Variance (V^2) of one sample: white part in full, flicker part through its share of the CDS filter.
+
+    Each of the two samples that one follower takes carries half the filter, so the pair
+    adds up to the whole. With no interval the whole spectrum counts in full.
+    """
+    bands = band_integrals(frequency, total)
+    if interval is None:
+        return float(bands.sum())
+    if flicker is None:
+        raise ValueError("a CDS interval needs the flicker part")
+    flicker_bands = band_integrals(frequency, flicker)
+    white_bands = np.clip(bands - flicker_bands, 0, None)
+    return float(white_bands.sum() + (flicker_bands * cds_weight(frequency, interval, 0.5)).sum())
+
+
+# EVENTS
+
+def worst(variances):
+    """Name and value of the largest variance in a dictionary."""
+    if not variances:
+        raise ValueError("no variances to choose from")
+    name = max(variances, key=lambda key: variances[key])
+    return name, variances[name]
+
+
+def refer(variance, gain_to_output, chain_gain):
+    """Variance referred to the pixel node: scaled to the output, then divided by the chain gain."""
+    if chain_gain <= 0 or gain_to_output <= 0:
+        raise ValueError("gains must be positive")
+    return variance * (gain_to_output / chain_gain) ** 2
+
+
+def total_rms(variances):
+    """Root of the summed variances of independent events."""
+    values = list(variances)
+    if not values or any(not math.isfinite(value) or value < 0 for value in values):
+        raise ValueError("variances must be finite and not negative")
+    return math.sqrt(sum(values))

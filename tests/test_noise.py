@@ -1,0 +1,174 @@
+import math
+
+import numpy as np
+import pytest
+
+from carmine import noise
+
+BOLTZMANN = 1.380649e-23
+EULER_GAMMA = 0.5772156649015329
+FREQUENCY = np.logspace(0, 9, 181)  # dec 20 from 1 Hz to 1 GHz, as the bench runs
+
+
+def spectrum_vectors(total, flicker):
+    return {
+        "frequency": FREQUENCY,
+        "onoise_spectrum": np.sqrt(total),
+        "onoise.m.x1.m1.1overf": np.sqrt(flicker),
+        "onoise.m.x1.m1.id": np.sqrt(total - flicker),
+    }
+
+
+def raw_text(names, rows, points=None):
+    lines = [
+        "Title: test",
+        "Plotname: Noise Spectral Density Curves",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(rows) if points is None else points}",
+        "Variables:",
+    ]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+# KNOWN ANSWERS
+
+def test_white_noise_on_rc_gives_kt_over_c():
+    temperature = 300.15
+    resistance, capacitance = 100e3, 1e-12
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    density = 4 * BOLTZMANN * temperature * resistance / (1 + (FREQUENCY / corner) ** 2)
+    frequency, total, flicker = noise.split_spectrum(spectrum_vectors(density, 0 * density))
+    variance = noise.sampled_variance(frequency, total, flicker)
+    assert variance == pytest.approx(BOLTZMANN * temperature / capacitance, rel=5e-3)
+
+
+def test_white_noise_passes_the_cds_share_in_full():
+    density = np.full_like(FREQUENCY, 1e-16)
+    variance = noise.sampled_variance(FREQUENCY, density, 0 * density, 14e-6)
+    assert variance == pytest.approx(1e-16 * (FREQUENCY[-1] - FREQUENCY[0]), rel=1e-9)
+
+
+@pytest.mark.parametrize("interval", [14e-6, 2e-6])
+def test_flicker_share_of_cds_filter_matches_hand_integral(interval):
+    # Half of the integral of K/f 4 sin^2(pi f dt) from 0 to fmax, which is
+    # 2K (gamma + ln(2 pi fmax dt)) when fmax dt is large; the band below 1 Hz adds 1e-9 of it.
+    coefficient = 1e-12
+    flicker = coefficient / FREQUENCY
+    variance = noise.sampled_variance(FREQUENCY, flicker, flicker, interval)
+    expected = coefficient * (EULER_GAMMA + math.log(2 * math.pi * FREQUENCY[-1] * interval))
+    assert variance == pytest.approx(expected, rel=1e-2)
+
+
+def test_flicker_counts_in_full_without_an_interval():
+    coefficient = 1e-12
+    flicker = coefficient / FREQUENCY
+    variance = noise.sampled_variance(FREQUENCY, flicker, flicker)
+    assert variance == pytest.approx(coefficient * math.log(1e9), rel=1e-9)
+
+
+def test_cds_weight_is_small_below_one_over_interval_and_two_above():
+    frequency = np.array([1.0, 1.1, 1e9, 1.1e9])
+    weight = noise.cds_weight(frequency, 14e-6)
+    assert weight[0] == pytest.approx(4 * math.sin(math.pi * 1.05 * 14e-6) ** 2, rel=1e-2)
+    assert weight[2] == pytest.approx(2.0, abs=1e-3)
+    assert noise.cds_weight(frequency, 14e-6, 0.5)[2] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_band_integrals_are_exact_for_power_laws():
+    assert noise.band_integrals([1.0, 10.0], [1.0, 0.1])[0] == pytest.approx(math.log(10))
+    assert noise.band_integrals([1.0, 10.0], [1.0, 100.0])[0] == pytest.approx((1000 - 1) / 3)
+    assert noise.band_integrals([1.0, 3.0], [0.0, 2.0])[0] == pytest.approx(2.0)
+
+
+# EVENTS
+
+def test_worst_picks_the_larger_in_either_order():
+    assert noise.worst({"dark": 1.0, "full": 2.0}) == ("full", 2.0)
+    assert noise.worst({"full": 2.0, "dark": 1.0}) == ("full", 2.0)
+    assert noise.worst({"dark": 3.0, "full": 2.0}) == ("dark", 3.0)
+    with pytest.raises(ValueError):
+        noise.worst({})
+
+
+def test_refer_scales_to_output_and_back_by_chain_gain():
+    assert noise.refer(1e-8, 10.0, 8.0) == pytest.approx(1e-8 * (10 / 8) ** 2)
+    assert noise.refer(1e-8, 1.0, 8.0) == pytest.approx(1e-8 / 64)
+    with pytest.raises(ValueError):
+        noise.refer(1e-8, 1.0, -8.0)
+
+
+def test_total_adds_variances():
+    assert noise.total_rms([9.0, 16.0]) == pytest.approx(5.0)
+    assert noise.total_rms([16.0, 9.0]) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        noise.total_rms([])
+    with pytest.raises(ValueError):
+        noise.total_rms([1.0, float("nan")])
+
+
+# NGSPICE OUTPUT
+
+def test_raw_file_round_trip(tmp_path):
+    path = tmp_path / "event.raw"
+    names = ["frequency", "onoise_spectrum", "onoise.m.x1.m1.1overf"]
+    path.write_text(raw_text(names, [[1.0, 2e-8, 1e-8], [10.0, 1e-8, 3e-9]]))
+    vectors = noise.read_raw(path)
+    assert list(vectors) == names
+    assert vectors["onoise_spectrum"] == pytest.approx([2e-8, 1e-8])
+    frequency, total, flicker = noise.split_spectrum(vectors)
+    assert total == pytest.approx([4e-16, 1e-16])
+    assert flicker == pytest.approx([1e-16, 9e-18])
+
+
+def test_missing_raw_file_raises(tmp_path):
+    with pytest.raises(OSError):
+        noise.read_raw(tmp_path / "absent.raw")
+
+
+@pytest.mark.parametrize("damage", ["truncated", "garbled", "no_header", "count", "empty"])
+def test_damaged_raw_file_raises(tmp_path, damage):
+    names = ["frequency", "onoise_spectrum", "onoise.m.x1.m1.1overf"]
+    text = raw_text(names, [[1.0, 2e-8, 1e-8], [10.0, 1e-8, 3e-9]])
+    if damage == "truncated":
+        text = text[: text.rindex("\t")]
+    elif damage == "garbled":
+        text = text.replace("1.000000000e-08", "1.0e-0x", 1)
+    elif damage == "no_header":
+        text = text.replace("Variables:\n", "")
+    elif damage == "count":
+        text = raw_text(names, [[1.0, 2e-8, 1e-8], [10.0, 1e-8, 3e-9]], points=3)
+    else:
+        text = ""
+    path = tmp_path / "event.raw"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        noise.read_raw(path)
+
+
+def test_spectrum_without_flicker_generators_raises():
+    with pytest.raises(ValueError):
+        noise.split_spectrum({"frequency": FREQUENCY, "onoise_spectrum": FREQUENCY})
+    with pytest.raises(ValueError):
+        noise.split_spectrum({"frequency": FREQUENCY})
+
+
+def test_figures_from_log():
+    log = "Doing analysis\ngain_f1 = 9.847359e-01\nc_xin = 4.41e-15\ngain_f1 = 9.9e-01\n"
+    assert noise.read_figures(log, ["gain_f1", "c_xin"]) == {"gain_f1": 0.99, "c_xin": 4.41e-15}
+
+
+@pytest.mark.parametrize("log", [
+    "gain_f1 = 9.8e-01\n",
+    "gain_f1 = 9.8e-01\nc_xin = nan\n",
+    "gain_f1 = 9.8e-01\nc_xin = garbage\n",
+    "",
+])
+def test_missing_or_garbled_figures_raise(log):
+    with pytest.raises(ValueError):
+        noise.read_figures(log, ["gain_f1", "c_xin"])
