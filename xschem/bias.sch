@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l48 lab=ncas}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l49 lab=rsink}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l50 lab=vss}
 T {two fingers of M3} 1660 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MR5 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MR5 L=2 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 120 0 1 {name=l51 lab=rsink}
 C {devices/lab_pin.sym} 1580 150 0 0 {name=l52 lab=vcmfb}
 C {devices/lab_pin.sym} 1620 180 0 1 {name=l53 lab=vss}

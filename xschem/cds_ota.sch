@@ -51,13 +51,13 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l22 lab=ncas}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l23 lab=sinkn}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l24 lab=vss}
 T {matches M3} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M5 L=2 W=6 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M5 L=2 W=7.2 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l25 lab=sinkp}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l26 lab=cmfb}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l28 lab=vss}
-T {sink 10 uA on cmfb, 1 um fingers} 60 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M6 L=2 W=6 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sink 10 uA on cmfb, 1.2 um fingers keep Pclm in range} 60 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M6 L=2 W=7.2 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 120 0 1 {name=l29 lab=sinkn}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l30 lab=cmfb}
 C {devices/lab_pin.sym} 420 180 0 1 {name=l31 lab=vss}
