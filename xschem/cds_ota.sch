@@ -99,22 +99,29 @@ C {devices/lab_pin.sym} 1980 300 0 0 {name=l54 lab=nbias}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l56 lab=vss}
 T {tail unit 10 uA} 2060 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 -300 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 800 -300 0 0 {name=CW1 m=1 value=5f}
 C {devices/lab_pin.sym} 800 -330 0 1 {name=l57 lab=outp}
 C {devices/lab_pin.sym} 800 -270 0 1 {name=l58 lab=vss}
-C {devices/capa.sym} 950 -300 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 950 -300 0 0 {name=CW2 m=1 value=5f}
 C {devices/lab_pin.sym} 950 -330 0 1 {name=l59 lab=outn}
 C {devices/lab_pin.sym} 950 -270 0 1 {name=l60 lab=vss}
-C {devices/capa.sym} 1100 -300 0 0 {name=CW3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1100 -300 0 0 {name=CW3 m=1 value=3f}
 C {devices/lab_pin.sym} 1100 -330 0 1 {name=l61 lab=foldp}
 C {devices/lab_pin.sym} 1100 -270 0 1 {name=l62 lab=vss}
-C {devices/capa.sym} 1250 -300 0 0 {name=CW4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1250 -300 0 0 {name=CW4 m=1 value=3f}
 C {devices/lab_pin.sym} 1250 -330 0 1 {name=l63 lab=foldn}
 C {devices/lab_pin.sym} 1250 -270 0 1 {name=l64 lab=vss}
-C {devices/capa.sym} 1400 -300 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1400 -300 0 0 {name=CW5 m=1 value=2f}
 C {devices/lab_pin.sym} 1400 -330 0 1 {name=l65 lab=inp}
 C {devices/lab_pin.sym} 1400 -270 0 1 {name=l66 lab=vss}
-C {devices/capa.sym} 1550 -300 0 0 {name=CW6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1550 -300 0 0 {name=CW6 m=1 value=2f}
 C {devices/lab_pin.sym} 1550 -330 0 1 {name=l67 lab=inn}
 C {devices/lab_pin.sym} 1550 -270 0 1 {name=l68 lab=vss}
 T {estimated wire loads} 800 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -300 0 0 {name=CLP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -330 0 1 {name=l901 lab=outp}
+C {devices/lab_pin.sym} 1700 -270 0 1 {name=l902 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 -300 0 0 {name=CLN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1850 -330 0 1 {name=l903 lab=outn}
+C {devices/lab_pin.sym} 1850 -270 0 1 {name=l904 lab=vss}
+T {1.8 pF a side halves the noise that ph1e freezes on the summing nodes} 1700 -380 0 0 0.2 0.2 {}

@@ -62,7 +62,10 @@ C {devices/capa.sym} 750 0 0 0 {name=C2 m=1 value=2f}
 C {devices/lab_pin.sym} 750 -30 0 1 {name=l32 lab=dio}
 C {devices/lab_pin.sym} 750 30 0 1 {name=l33 lab=vss}
 T {estimated wire load} 770 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=C3 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -230 0 1 {name=l34 lab=out}
 C {devices/lab_pin.sym} 600 -170 0 1 {name=l35 lab=vss}
-T {1 pF narrows the noise band} 620 -210 0 0 0.2 0.2 {}
+T {2.8 pF with C4 narrows the noise band} 620 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -200 0 0 {name=C4 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 750 -230 0 1 {name=l901 lab=out}
+C {devices/lab_pin.sym} 750 -170 0 1 {name=l902 lab=vss}
