@@ -107,3 +107,13 @@ corner that gave them.
   3. 1 pF more on the F1 output (2.8 pF): 291.8 uV, met.
   The end-of-ph1 event barely moved (181 to 161 uV), so it is not set by the OTA output load. The thermal
   noise of the OTA's wide PMOS sources (W = 192, L = 2, high gm) is the next place to look.
+
+## Open observations
+
+- **Held output after rd opens.** `frames` prints the differential output 0.15 us after rd opens against its value
+  in the valid window: it moves by -6.8 to -12.9 mV at gain 8 (tt), about 1.6 mV at the pixel. The matching rd
+  switch on the minus bank line does not cancel this charge fully. The output is specified valid only until rd
+  opens, so the column multiplexer must read inside the window; the cause is not yet traced.
+- **Supply rejection.** `psrr` reads 27 to 35 dB at 100 kHz against the 50 dB stretch row. The bench holds the
+  follower input at the reset level, so the ripple reaches the held output through F2 and the OTA while rd is
+  closed; neither has been designed for supply rejection yet.
