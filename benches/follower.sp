@@ -1,7 +1,7 @@
 Follower DC transfer, open-loop gain, offset, input capacitance and settling
 
 * Open-loop gain comes from double injection at 1 Hz across R1, the metal feedback wire inside each
-* follower (see stability_followers.sp). Every copy has its own bias diode and switch driver.
+* follower (see stability.sp). Every copy has its own bias diode and switch driver.
 
 vdd vdd 0 {vdd}
 vphase phase 0 {vdd}

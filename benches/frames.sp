@@ -70,6 +70,20 @@ while k < 8
   let k = k + 1
 end
 
+* INTERVAL CHECK
+* The CDS interval runs between the falling edges of samp, 14 us apart. On the
+* 150 mV line the step must equal the pixel slope after the second sample
+* (17 to 19 us of the line, same photocurrent) times that interval.
+meas tran t_first when v(samp)=0.9 fall=11
+meas tran t_second when v(samp)=0.9 fall=12
+meas tran pix_late_a find v(pix) at=117.5u
+meas tran pix_late_b find v(pix) at=119.5u
+let interval_us = (t_second - t_first) * 1e6
+let predicted = (pix_late_a - pix_late_b) / 2u * (t_second - t_first)
+let step_check_pct = (pixstep[4] / predicted - 1) * 100
+echo "interval_us = $&interval_us"
+echo "step_check_pct = $&step_check_pct"
+
 * The dark conversion is the zero of every step. Its level shows the sign:
 * dark reads near -0.6 V and light moves toward +0.6 V.
 let dark = vout[0]

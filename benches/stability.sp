@@ -103,7 +103,7 @@ cf2_hvi_wire f2_hvi_far 0 5f
 xf2_hvi_load f2_hvi_far 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 if2_hvi 0 f2_hvi_out dc 0 ac 1
 
-* ===== CDS OTA =====
+* CDS OTA LOOPS
 
 * Each loop gets its own copy of the stage, broken between the OTA pins (outp, outn, cmfb) and the
 * network that they drive.

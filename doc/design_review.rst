@@ -67,7 +67,9 @@ run that covers it. Bench names are those of ``signoff/carmine.toml``.
        14 us, and a reference of I times 15 us reads 6.7% low.
      - breaks the channel rows as planned
      - Every pixel step is measured on pix at the two falling edges of samp.
-     - frames, line, gain_chain and linearity measure it so
+     - frames checks the step against the pixel slope times the measured
+       interval (row cds_interval); line, gain_chain and linearity measure
+       steps the same way
    * - R9
      - A gain change at the line boundary, with the bank line floating, moves
        7 Cu of charge into the held output.

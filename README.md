@@ -24,31 +24,33 @@ sequencer (`rtl/carmine_sequencer.sv`) makes the phases on a 20 MHz clock, 400 c
 
 ## Results
 
-Every figure below is from one full sign-off run, `signoff run signoff/carmine.toml` on commit 0c75058 (later
-commits change no circuit or bench), worst over the tt, slow (ss, 1.62 V, -40 C) and fast (ff,
-1.98 V, 105 C) corners unless the row names one corner. Every figure is from the schematic, with junction areas
-and estimated wire loads; no layout exists yet, and no figure is extracted or from the model.
+Every figure below is from one full sign-off run, `signoff run signoff/carmine.toml` on commit 0c75058, worst
+over the tt, slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 105 C) corners unless the row names one corner. The
+interval check was added to the frames bench after that run, and its figure is from `make sim` on the commit that
+added it; no later commit changes a circuit. Every figure is from the schematic, with junction areas and
+estimated wire loads. No layout exists yet, so no figure is extracted, and no figure is from the model.
 
-| Row | Figure | Limit | Corner | Bench | Status |
-|---|---|---|---|---|---|
-| channel_typical, line error at gain 8 | +0.32 to +0.99% | within 3% | tt | frames | met |
-| channel_corners, line error at gain 8 | +1.93% | within 3% | fast | line | met |
-| noise_g8, readout noise (.noise estimate plus kT/C) | 291.8 uV rms | 300 | fast | noise | met |
-| offset_g8, mean and 3 sigma, 24 samples | 1.40 mV | 2 | fast | offset | met |
-| gain_cds_g1 to g8, against the capacitor ratio | -0.41% | within 1% | tt | gain_cds | met |
-| gain_chain_g1 to g8, pixel to output | +2.25% | within 3% | fast | gain_chain | met |
-| gain_ratio_sigma, gain 8 over gain 1, 24 samples | 0.069% | 0.3% | slow | gain_ratio | met |
-| settling_g8, 4 us after rd_s closes | 0.014 mV | 0.2 mV | fast | settling | met |
-| nonlinearity_g1 | 0.095% FS | 0.5% FS | slow | linearity | met |
-| power | 213.7 uW | 400 uW | tt | power | met |
-| pm_pixel, pm_transfer | 77.2, 71.3 deg | 60 deg | fast | stability | met |
-| pm_amplify, pm_reset | 89.0, 76.9 deg | 60 deg | fast | stability | met |
-| pm_common_mode | 89.6 deg | 45 deg | fast | stability | met |
-| startup_cm | 14.4 mV | 50 mV | slow | startup | met |
-| noise_g8_stretch | 291.8 uV rms | 200 | fast | noise | missed (stretch) |
-| psrr_stretch, at 100 kHz | 27.2 dB | 50 dB | slow | psrr | missed (stretch) |
-| follower_a0_pixel, follower_a0_transfer | 35.9, 35.1 dB | 56 dB | slow, fast | follower | missed, pending |
-| model_agreement, logic_*, flow_* | | | | | not built, pending |
+| Row | Figure | Limit | Corner | Bench | From | Status |
+|---|---|---|---|---|---|---|
+| channel_typical, line error at gain 8 | +0.32 to +0.99% | within 3% | tt | frames | schematic | met |
+| channel_corners, line error at gain 8 | +1.93% | within 3% | fast | line | schematic | met |
+| noise_g8, readout noise (.noise estimate plus kT/C) | 291.8 uV rms | 300 | fast | noise | schematic | met |
+| offset_g8, mean and 3 sigma, 24 samples | 1.40 mV | 2 | fast | offset | schematic | met |
+| gain_cds_g1 to g8, against the capacitor ratio | -0.41% | within 1% | tt | gain_cds | schematic | met |
+| gain_chain_g1 to g8, pixel to output | +2.25% | within 3% | fast | gain_chain | schematic | met |
+| gain_ratio_sigma, gain 8 over gain 1, 24 samples | 0.069% | 0.3% | slow | gain_ratio | schematic | met |
+| settling_g8, 4 us after rd_s closes | 0.014 mV | 0.2 mV | fast | settling | schematic | met |
+| nonlinearity_g1 | 0.095% FS | 0.5% FS | slow | linearity | schematic | met |
+| power | 213.7 uW | 400 uW | tt | power | schematic | met |
+| pm_pixel, pm_transfer | 77.2, 71.3 deg | 60 deg | fast | stability | schematic | met |
+| pm_amplify, pm_reset | 89.0, 76.9 deg | 60 deg | fast | stability | schematic | met |
+| pm_common_mode | 89.6 deg | 45 deg | fast | stability | schematic | met |
+| startup_cm | 14.4 mV | 50 mV | slow | startup | schematic | met |
+| cds_interval, pixel step against slope times the samp interval (14.0 us) | +0.22% | within 0.5% | tt | frames | schematic | met |
+| noise_g8_stretch | 291.8 uV rms | 200 | fast | noise | schematic | missed (stretch) |
+| psrr_stretch, at 100 kHz | 27.2 dB | 50 dB | slow | psrr | schematic | missed (stretch) |
+| follower_a0_pixel, follower_a0_transfer | 35.9, 35.1 dB | 56 dB | slow, fast | follower | schematic | missed, pending |
+| model_agreement, logic_*, flow_* | | | | |  | not built, pending |
 
 The block rows that the design review asked for (switch resistance at slow, hold droop at fast, xin
 capacitance, follower and OTA figures) are met except the follower gain; `signoff run` prints them all. What is
