@@ -15,13 +15,7 @@ xcpd pix 0 sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9 MF=1 m=1
 
 * GAIN GROUPS
 * Set inside ph1 of lines 5, 7 and 9, as the sequencer does.
-vq_gain0 gain0 0 {vdd}
-vq_gain1 q_gain1 0 pwl(0 0 82.2u 0 82.201u {vdd})
-vq_gain2 q_gain2 0 pwl(0 0 122.2u 0 122.201u {vdd})
-vq_gain3 q_gain3 0 pwl(0 0 162.2u 0 162.201u {vdd})
-r_gain1 q_gain1 gain1 200
-r_gain2 q_gain2 gain2 200
-r_gain3 q_gain3 gain3 200
+.include $ROOT/benches/common/gain_steps.sp
 
 xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd ph1e ph1 ph2
 + gain0 gain1 gain2 gain3 outp outn carmine_channel

@@ -8,10 +8,7 @@ offset: whole channel, one dark conversion at gain 8 over the real 14 us interva
 * settles the channel from its operating point, and line 2 is converted in line 3.
 xcpd pix 0 sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9 MF=1 m=1
 
-vq_gain0 gain0 0 {vdd}
-vq_gain1 gain1 0 {vdd}
-vq_gain2 gain2 0 {vdd}
-vq_gain3 gain3 0 {vdd}
+.include $ROOT/benches/common/gain8.sp
 
 xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd ph1e ph1 ph2
 + gain0 gain1 gain2 gain3 outp outn carmine_channel

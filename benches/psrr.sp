@@ -8,14 +8,7 @@ psrr: CDS stage and transfer follower at gain 8, 10 mV of 100 kHz on the supply,
 * out what earlier samples stored as a constant, and keeps what reaches the
 * held output continuously.
 vdd vdd 0 sin({vdd} 10m 100k)
-vrsts vrst_s 0 1.2
-rvrst vrst_s vrst 50
-vcms vcm_s 0 0.85
-rvcm vcm_s vcm 50
-vrefps refp_s 0 0.55
-rrefp refp_s refp 50
-vrefns refn_s 0 1.15
-rrefn refn_s refn 50
+.include $ROOT/benches/common/references.sp
 ibias vdd ibias 10u
 
 * Dark pixel: the follower input stays at the reset level, held by 1 pF.
@@ -24,10 +17,7 @@ rxin xin_s xin 100k
 xcxin xin 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xf2 xin f2out nbias vdd 0 transfer_follower
 
-vq_gain0 gain0 0 {vdd}
-vq_gain1 gain1 0 {vdd}
-vq_gain2 gain2 0 {vdd}
-vq_gain3 gain3 0 {vdd}
+.include $ROOT/benches/common/gain8.sp
 
 xbias ibias nbias pbias ncas pcas vcmfb vdd 0 bias
 xcds f2out vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn

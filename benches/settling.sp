@@ -10,10 +10,7 @@ vxin xin_s 0 pwl(0 1.2 44.15u 1.2 44.151u 1.05 54u 1.05 54.001u 1.2)
 rxin xin_s xin 2k
 xf2 xin f2out nbias vdd 0 transfer_follower
 
-vq_gain0 gain0 0 {vdd}
-vq_gain1 gain1 0 {vdd}
-vq_gain2 gain2 0 {vdd}
-vq_gain3 gain3 0 {vdd}
+.include $ROOT/benches/common/gain8.sp
 
 xbias ibias nbias pbias ncas pcas vcmfb vdd 0 bias
 xcds f2out vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn

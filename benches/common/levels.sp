@@ -1,12 +1,5 @@
-* Bench levels: supply, references through their source resistance, bias reference.
+* Bench levels: supply, references and bias reference.
 
 vdd vdd 0 {vdd}
-vrsts vrst_s 0 1.2
-rvrst vrst_s vrst 50
-vcms vcm_s 0 0.85
-rvcm vcm_s vcm 50
-vrefps refp_s 0 0.55
-rrefp refp_s refp 50
-vrefns refn_s 0 1.15
-rrefn refn_s refn 50
+.include references.sp
 ibias vdd ibias 10u
