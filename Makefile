@@ -1,13 +1,14 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_RC := $(CURDIR)/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl python sim check test signoff pending clean
+.PHONY: all netlists rtl python sim crossings check test signoff pending clean
+.DELETE_ON_ERROR:
 
 all: netlists rtl python
 
@@ -23,11 +24,12 @@ netlists: $(NETLISTS)
 rtl: build/sequencer.vvp
 
 # xschem writes nothing when its home folder is missing, and CI runs with an empty HOME
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEM_RC) -n -s -q -x \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
 
 build/sequencer.vvp: rtl/carmine_sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p build
@@ -38,6 +40,11 @@ build/sequencer.vvp: rtl/carmine_sequencer.sv benches/sequencer_cosim.sv
 sim: all
 	signoff sim signoff/carmine.toml frames --corner tt
 	$(PYTHON) -m carmine.plot_frames build/signoff/carmine.sim.frames/spec/frames/tt/run.log doc/frames_tt.png
+
+# The shortest bench of every block at the corners and at the crossings of the
+# specification's ranges, outside CI; writes doc/crossings.md, failures too.
+crossings: all
+	$(PYTHON) -m carmine.crossings
 
 # CHECK
 test: all

@@ -1,4 +1,4 @@
-frames: whole channel from the sequencer, six lines at gain 8, then one at gain 1
+frames: whole channel from the sequencer, lines at gain 8, one at gain 1 between them
 
 .include $ROOT/spice/carmine_channel.spice
 
@@ -8,19 +8,21 @@ frames: whole channel from the sequencer, six lines at gain 8, then one at gain 
 * Photocurrent changes only inside the reset phase of each line. The node is a
 * MIM of about 19 fF, which with the follower gate and reset drain makes C_pd.
 * Lines start at 0.5 us + 20 us (k - 1). Line 1 is the first after reset, whose
-* output is not valid; lines 2 to 7 take pixel steps of 0, 20, 50, 100, 150 and
-* 100 mV.
+* output is not valid; lines 2 to 8 take pixel steps of 0, 20, 50, 100, 150, 100
+* and 50 mV.
 ipd pix 0 pwl(0 0 40.7u 0 40.8u 29.6p 60.7u 29.6p 60.8u 73.9p 80.7u 73.9p
-+ 80.8u 147.9p 100.7u 147.9p 100.8u 221.8p 120.7u 221.8p 120.8u 147.9p)
++ 80.8u 147.9p 100.7u 147.9p 100.8u 221.8p 120.7u 221.8p 120.8u 147.9p
++ 140.7u 147.9p 140.8u 73.9p)
 xcpd pix 0 sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9 MF=1 m=1
 
 * SEQUENCER
-* Gain code 3 (gain 8) until the middle of line 7, then 0 (gain 1), which the
-* sequencer applies inside ph1 of line 8.
+* The code is set in the middle of the line before the one it is meant for: gain
+* code 3 (gain 8) for lines 1 to 6, 0 (gain 1) for line 7 alone, and 3 again for
+* line 8. Each line is converted in the next one, at its own gain.
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 vrstn rst_n 0 pwl(0 0 0.48u 0 0.481u {vdd})
-vgc0 gc0 0 pwl(0 {vdd} 130u {vdd} 130.001u 0)
-vgc1 gc1 0 pwl(0 {vdd} 130u {vdd} 130.001u 0)
+vgc0 gc0 0 pwl(0 {vdd} 110u {vdd} 110.001u 0 130u 0 130.001u {vdd})
+vgc1 gc1 0 pwl(0 {vdd} 110u {vdd} 110.001u 0 130u 0 130.001u {vdd})
 .include $ROOT/benches/common/sequencer.sp
 
 * CHANNEL
@@ -32,14 +34,14 @@ xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd
 .control
 set num_threads=1
 save v(outp) v(outn) v(pix) v(samp)
-tran 5n 154.7u 0 20n
+tran 5n 174.7u 0 20n
 let vout_diff = v(outp) - v(outn)
 
 * PIXEL STEPS
 * pix at the falling edges of samp, which end the CDS interval of each line
 let k = 2
-let pixstep = vector(6)
-while k < 8
+let pixstep = vector(7)
+while k < 9
   let reset_edge = 2 * k - 1
   let signal_edge = 2 * k
   meas tran pix_reset find v(pix) when v(samp)=0.9 fall=$&reset_edge
@@ -51,9 +53,9 @@ end
 * OUTPUTS
 * Each conversion is read at the end of its valid window in the next line,
 * and again just after rd opens.
-let vout = vector(6)
+let vout = vector(7)
 let k = 2
-while k < 8
+while k < 9
   let t_valid = 0.5u + k * 20u + 13.9u
   let t_held = t_valid + 0.15u
   meas tran out_valid find vout_diff at=$&t_valid
@@ -88,15 +90,13 @@ echo "step_check_pct = $&step_check_pct"
 * dark reads near -0.6 V and light moves toward +0.6 V.
 let dark = vout[0]
 echo "dark_v = $&dark"
-let k = 1
-while k < 5
-  let err = ((vout[k] - dark) / (8 * pixstep[k]) - 1) * 100
-  let pixel_mv = pixstep[k] * 1000
-  let output_mv = (vout[k] - dark) * 1000
+foreach k 1 2 3 4 6
+  let err = ((vout[$k] - dark) / (8 * pixstep[$k]) - 1) * 100
+  let pixel_mv = pixstep[$k] * 1000
+  let output_mv = (vout[$k] - dark) * 1000
   echo "line_error_pct = $&err"
   echo "g8_pixel_mv = $&pixel_mv"
   echo "g8_output_mv = $&output_mv"
-  let k = k + 1
 end
 let err1 = ((vout[5] - dark) / pixstep[5] - 1) * 100
 let pixel1_mv = pixstep[5] * 1000

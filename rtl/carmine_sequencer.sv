@@ -26,7 +26,8 @@ module carmine_sequencer (
 
   logic [8:0] count;
   logic [8:0] next_count;
-  logic [1:0] gain_held;
+  logic [1:0] gain_exposed;   // code of the line now integrating
+  logic [1:0] gain_converted; // code of the line that the next ph1 converts
 
   // PHASE TABLE
   // Each phase is decoded from the count of the next clock and registered, so the
@@ -70,15 +71,21 @@ module carmine_sequencer (
   end
 
   // GAIN CODE
-  // The bank groups move only while ph1 holds the OTA in reset and the transfer
-  // follower drives the bank line, so no held charge is disturbed.
+  // A code belongs to the line whose exposure starts with it: it is captured as
+  // that line's rst begins and applied in the ph1 of the next line, where that
+  // line is converted. The bank groups move only while ph1 holds the OTA in reset
+  // and the transfer follower drives the bank line, so no held charge is disturbed.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      gain_held <= 2'd0;
+      gain_exposed <= 2'd0;
+      gain_converted <= 2'd0;
       gain <= 4'b0001;
     end else begin
-      gain_held <= gain_code;
-      if (next_count == GAIN_LOAD) gain <= thermometer(gain_held);
+      if (next_count == 0) begin
+        gain_exposed <= gain_code;
+        gain_converted <= gain_exposed;
+      end
+      if (next_count == GAIN_LOAD) gain <= thermometer(gain_converted);
     end
   end
 
