@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all netlists rtl python sim crossings check test signoff pending clean
 .DELETE_ON_ERROR:
 
-all: netlists rtl python
+all: netlists rtl python layout
 
 python: $(VENV)/ready
 
@@ -60,3 +60,19 @@ check: test signoff pending
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# The drawn CDS-gain core from its Magic script, and the picture of it in doc/.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout_png
+
+# Magic exits 0 after a script error, so the GDS is removed first and checked after.
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/cds_core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cds_core.tcl < /dev/null
+	@test -s build/layout/cds_core.gds || { echo "magic wrote no build/layout/cds_core.gds"; exit 1; }
+
+layout_png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/cds_core.gds doc/cds_core_layout.png

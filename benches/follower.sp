@@ -44,7 +44,7 @@ xf1_c_switch f1_c_out f1_c_far f1_c_en f1_c_en_b vdd 0 tgate
 cf1_c_wire f1_c_far 0 5f
 xf1_c_load f1_c_far 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
 
-* F2 LOADED BY 1.8 PF THROUGH THE BANK SWITCH
+* F2 LOADED BY THE EIGHT BANK UNITS THROUGH THE BANK SWITCH
 if2_v_bias vdd f2_v_nbias 10u
 xf2_v_bias f2_v_nbias f2_v_nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rf2_v_phase phase f2_v_phase 1k
@@ -53,7 +53,7 @@ rf2_v_src level f2_v_in 10k
 xf2_v f2_v_in f2_v_out f2_v_nbias vdd 0 transfer_follower
 xf2_v_switch f2_v_out f2_v_far f2_v_en f2_v_en_b vdd 0 tgate
 cf2_v_wire f2_v_far 0 5f
-xf2_v_load f2_v_far 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+xf2_v_load f2_v_far 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=8
 if2_v f2_v_out xf2_v.fb dc 0 ac 1
 
 if2_i_bias vdd f2_i_nbias 10u
@@ -64,7 +64,7 @@ rf2_i_src level f2_i_in 10k
 xf2_i f2_i_in f2_i_out f2_i_nbias vdd 0 transfer_follower
 xf2_i_switch f2_i_out f2_i_far f2_i_en f2_i_en_b vdd 0 tgate
 cf2_i_wire f2_i_far 0 5f
-xf2_i_load f2_i_far 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+xf2_i_load f2_i_far 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=8
 if2_i 0 f2_i_out dc 0 ac 1
 
 if2_c_bias vdd f2_c_nbias 10u
@@ -75,7 +75,7 @@ vf2_c_src f2_c_in 0 dc 1.0 ac 0
 xf2_c f2_c_in f2_c_out f2_c_nbias vdd 0 transfer_follower
 xf2_c_switch f2_c_out f2_c_far f2_c_en f2_c_en_b vdd 0 tgate
 cf2_c_wire f2_c_far 0 5f
-xf2_c_load f2_c_far 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+xf2_c_load f2_c_far 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=8
 
 * F2 SETTLING, 0.4 V STEPS DOWN AND UP
 vstep step 0 pwl(0 1.2 0.2u 1.2 0.205u 0.8 2.2u 0.8 2.205u 1.2)
@@ -88,7 +88,7 @@ xf2_s_driver f2_s_phase f2_s_en f2_s_en_b vdd 0 phase_driver
 xf2_s f2_s_in f2_s_out f2_s_nbias vdd 0 transfer_follower
 xf2_s_switch f2_s_out f2_s_far f2_s_en f2_s_en_b vdd 0 tgate
 cf2_s_wire f2_s_far 0 5f
-xf2_s_load f2_s_far 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+xf2_s_load f2_s_far 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=8
 
 .control
 set num_threads=1
@@ -163,6 +163,27 @@ foreach level 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2
     set cin_transfer = $&cin
   end
 end
+
+* HEADROOM AT THE RESET LEVEL PLUS THE RESET KICK
+* A diode-side input device or cascode pushed into triode at 1.25 V shows as a collapse of this gain.
+alter vlevel dc = 1.25
+alter vf1_c_src ac = 0
+alter vf2_c_src ac = 0
+alter if1_v ac = 1
+alter if1_i ac = 1
+alter if2_v ac = 1
+alter if2_i ac = 1
+ac lin 1 1 1
+let tv = -v(f1_v_out)/(v(f1_v_out)+$rfb)
+let ix = (v(f1_i_out)-v(xf1_i.fb))/$rfb
+let ti = (1-ix)/ix
+let a0_pixel_1v25_db = db((tv*ti-1)/(tv+ti+2))
+let tv = -v(f2_v_out)/(v(f2_v_out)+$rfb)
+let ix = (v(f2_i_out)-v(xf2_i.fb))/$rfb
+let ti = (1-ix)/ix
+let a0_transfer_1v25_db = db((tv*ti-1)/(tv+ti+2))
+print a0_pixel_1v25_db a0_transfer_1v25_db
+
 let a0_pixel_db = $a0_pixel
 let a0_transfer_db = $a0_transfer
 let cin_pixel_ff = $cin_pixel

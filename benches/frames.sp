@@ -86,19 +86,20 @@ let step_check_pct = (pixstep[4] / predicted - 1) * 100
 echo "interval_us = $&interval_us"
 echo "step_check_pct = $&step_check_pct"
 
-* The dark conversion is the zero of every step. Its level shows the sign:
-* dark reads near -0.6 V and light moves toward +0.6 V.
+* The dark conversion is the zero of every step, and its own small pixel step
+* (leakage into pix) is taken off each lit one. Its level shows the sign: dark
+* reads near -0.6 V and light moves toward +0.6 V.
 let dark = vout[0]
 echo "dark_v = $&dark"
 foreach k 1 2 3 4 6
-  let err = ((vout[$k] - dark) / (8 * pixstep[$k]) - 1) * 100
+  let err = ((vout[$k] - dark) / (8 * (pixstep[$k] - pixstep[0])) - 1) * 100
   let pixel_mv = pixstep[$k] * 1000
   let output_mv = (vout[$k] - dark) * 1000
   echo "line_error_pct = $&err"
   echo "g8_pixel_mv = $&pixel_mv"
   echo "g8_output_mv = $&output_mv"
 end
-let err1 = ((vout[5] - dark) / pixstep[5] - 1) * 100
+let err1 = ((vout[5] - dark) / (pixstep[5] - pixstep[0]) - 1) * 100
 let pixel1_mv = pixstep[5] * 1000
 let output1_mv = (vout[5] - dark) * 1000
 echo "gain1_error_pct = $&err1"

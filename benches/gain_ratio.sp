@@ -1,6 +1,5 @@
 gain_ratio: CDS stage alone, two steps at gain 1 and two at gain 8
 
-.include $ROOT/spice/cds_stage.spice
 .include $ROOT/benches/common/levels.sp
 .include $ROOT/benches/common/phases.sp
 
@@ -23,13 +22,13 @@ r_gain2 q_gain2 gain2 200
 r_gain3 q_gain3 gain3 200
 
 xbias ibias nbias pbias ncas pcas vcmfb vdd 0 bias
-xcds in vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn
-+ nbias pbias ncas pcas vcmfb vdd 0 cds_stage
+xcore in vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn outp outn cmfb cmfb
++ nbias pbias ncas pcas vcmfb vdd 0 cds_core
 .include $ROOT/benches/common/mux_load.sp
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xcds.linep)
+save v(outp) v(outn) v(xcore.linep)
 tran 5n 113.95u 0 20n
 let vout_diff = v(outp) - v(outn)
 
@@ -40,8 +39,8 @@ let k = 1
 while k < 5
   let t_reset = k * 20u + 23.94u
   let t_valid = k * 20u + 33.94u
-  meas tran in_reset find v(xcds.linep) at=$&t_reset
-  meas tran in_signal find v(xcds.linep) at=$&t_valid
+  meas tran in_reset find v(xcore.linep) at=$&t_reset
+  meas tran in_signal find v(xcore.linep) at=$&t_valid
   meas tran out_valid find vout_diff at=$&t_valid
   let step[k - 1] = in_reset - in_signal
   let vout[k - 1] = out_valid

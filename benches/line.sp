@@ -27,6 +27,8 @@ save v(outp) v(outn) v(pix) v(samp)
 tran 5n 94.5u 0 20n
 let vout_diff = v(outp) - v(outn)
 
+meas tran pix_reset_dark find v(pix) when v(samp)=0.9 fall=3
+meas tran pix_signal_dark find v(pix) when v(samp)=0.9 fall=4
 meas tran pix_reset find v(pix) when v(samp)=0.9 fall=5
 meas tran pix_signal find v(pix) when v(samp)=0.9 fall=6
 meas tran pix_reset_small find v(pix) when v(samp)=0.9 fall=7
@@ -37,15 +39,20 @@ meas tran out_small find vout_diff at=94.4u
 meas tran outp_light find v(outp) at=74.4u
 meas tran outn_light find v(outn) at=74.4u
 
+* The dark line's pixel step is not zero when hot (leakage into pix over the
+* interval), so each gain is taken between the dark line and the lit one.
+let step_dark = pix_reset_dark - pix_signal_dark
 let step = pix_reset - pix_signal
 let step_small = pix_reset_small - pix_signal_small
-let err = ((out_light - out_dark) / (8 * step) - 1) * 100
-let err_small = ((out_small - out_dark) / (8 * step_small) - 1) * 100
+let err = ((out_light - out_dark) / (8 * (step - step_dark)) - 1) * 100
+let err_small = ((out_small - out_dark) / (8 * (step_small - step_dark)) - 1) * 100
 let cm = (outp_light + outn_light) / 2
+let dark_step_mv = step_dark * 1000
 let step_mv = step * 1000
 let step_small_mv = step_small * 1000
 echo "line_error_pct = $&err"
 echo "line_error_pct = $&err_small"
+echo "dark_step_mv = $&dark_step_mv"
 echo "step_mv = $&step_mv"
 echo "small_step_mv = $&step_small_mv"
 echo "dark_v = $&out_dark"

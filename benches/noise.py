@@ -4,7 +4,6 @@ import os
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path.cwd()))
@@ -13,12 +12,42 @@ from carmine import noise  # noqa: E402
 
 ROOT = Path.cwd()
 RESET_LEVEL = 1.2
-SIGNAL_LEVELS = (1.2, 1.05)  # dark and gain-8 full scale
+PIXEL_FULL_SCALE = 0.15  # gain 8 at the pixel node
+OUTPUT_SWING = 1.2  # differential, dark at -0.6 V
 VCM = 0.85
 F1_INTERVAL = 14e-6  # falling edges of samp
 F2_INTERVAL = 2e-6  # wr_r and wr_s copies
 BANK_INTERVAL = 10.05e-6  # ph1e opening to the end of the valid output
-PROBE_HZ = 1e3
+
+# Capacitance is read from the imaginary part of the node admittance. At 105 C the off switches'
+# leakage is a conductance that swamps the 1 kHz reading of xin, and 100 kHz is still far below
+# every switch and follower pole.
+PROBE_HZ = 1e5
+
+# HIERARCHY
+CHANNEL = "xdut"
+STAGE = f"{CHANNEL}.xcore"
+CMFB_NODE = f"{CHANNEL}.cmfb"
+
+# Sources of the end-of-ph1 event, by instance path. The extracted core is flat and its devices
+# are renumbered, so there the whole core is one source.
+PH1_SOURCES = {
+    "ota": (f"{STAGE}.xota", f"{STAGE}.xcmfb"),
+    "f2": (f"{CHANNEL}.xf2",),
+    "ref_switches": (f"{STAGE}.xsrp", f"{STAGE}.xsrn", "rrefp", "rrefn"),
+    "offset_switches": (f"{STAGE}.xsep", f"{STAGE}.xsen"),
+    "xin_switches": tuple(f"{CHANNEL}.xs{name}" for name in ("pre", "rdb", "rdr", "rds")),
+    "bank_switches": (f"{STAGE}.xsrdp", f"{STAGE}.xsrdm")
+    + tuple(f"{STAGE}.xs{kind}{group}" for kind in "gv" for group in range(4)),
+    "bias": (f"{CHANNEL}.xbias",),
+}
+PH1_SOURCES_DRAWN = {
+    "core": (STAGE,),
+    "f2": PH1_SOURCES["f2"],
+    "ref_sources": ("rrefp", "rrefn"),
+    "xin_switches": PH1_SOURCES["xin_switches"],
+    "bias": PH1_SOURCES["bias"],
+}
 
 PHASES = ("rst", "samp", "pre", "rd_b", "wr_r", "wr_s", "rd_r", "rd_s", "rd",
           "ph1e", "ph1", "ph2", "gain0", "gain1", "gain2", "gain3")
@@ -33,7 +62,10 @@ CONFIGURATIONS = {
     "ph2": (("rd_s", "rd", "ph2") + GAIN8, ("cs", "cb", "cr", "summing")),
 }
 
-CHANNEL = """xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd ph1e ph1 ph2
+FIGURES = {"cb": ["gain_f1", "c_xin"], "cr": ["gain_f2", "c_cb_xin"], "cs": ["gain_f2", "c_cb_xin"],
+           "ph1": ["bank_over_cf", "total_over_cf"], "ph2": ["gain_stage"]}
+
+CHANNEL_LINE = f"""{CHANNEL} vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd ph1e ph1 ph2
 + gain0 gain1 gain2 gain3 outp outn carmine_channel"""
 
 
@@ -48,42 +80,53 @@ def phase_sources(high):
     return lines
 
 
-def aids(floating, reset_level, signal_level, held_output):
+def aids(floating, bank_level, held_output):
     """Inductors that give floating nodes their DC level and are open from 1 Hz up."""
-    levels = {"xin": RESET_LEVEL, "cb": reset_level, "cr": reset_level, "cs": signal_level}
+    levels = {"xin": RESET_LEVEL, "cb": RESET_LEVEL, "cr": RESET_LEVEL, "cs": bank_level}
     lines = []
     for node in floating:
         if node in levels:
             lines.append(f"vaid_{node} aid_{node} 0 {levels[node]}")
-            lines.append(f"laid_{node} xdut.{node} aid_{node} 1e12")
+            lines.append(f"laid_{node} {CHANNEL}.{node} aid_{node} 1e12")
         elif node == "line":
-            lines.append(f"vaid_linep aid_linep 0 {signal_level}")
-            lines.append("laid_linep xdut.xcds.linep aid_linep 1e12")
+            lines.append(f"vaid_linep aid_linep 0 {bank_level}")
+            lines.append(f"laid_linep {STAGE}.linep aid_linep 1e12")
             lines.append(f"vaid_linem aid_linem 0 {VCM}")
-            lines.append("laid_linem xdut.xcds.linem aid_linem 1e12")
+            lines.append(f"laid_linem {STAGE}.linem aid_linem 1e12")
         elif node in ("summing", "reset"):
             # A DC source in series sets the held output, so the OTA sits at the dark
             # (or full-scale) level of ph2 rather than at its reset point.
             offset = 0.0 if node == "reset" else held_output / 2
             lines.append(f"vaid_inn aid_inn outp {-offset}")
-            lines.append("laid_inn xdut.xcds.inn aid_inn 1e12")
+            lines.append(f"laid_inn {STAGE}.inn aid_inn 1e12")
             lines.append(f"vaid_inp aid_inp outn {offset}")
-            lines.append("laid_inp xdut.xcds.inp aid_inp 1e12")
+            lines.append(f"laid_inp {STAGE}.inp aid_inp 1e12")
 
     # The SC CMFB holds its control node on capacitors alone. Its aid follows
     # vcmfb + (output common mode - vcm), which closes the common-mode loop at DC.
     lines += [
-        "ecm_p aid_cm_p xdut.vcmfb outp 0 0.5",
+        f"ecm_p aid_cm_p {CHANNEL}.vcmfb outp 0 0.5",
         "ecm_n aid_cm_n aid_cm_p outn 0 0.5",
         "ecm_ref aid_cm aid_cm_n vcm 0 -1",
-        "laid_cm xdut.xcds.cmfb aid_cm 1e12",
+        f"laid_cm {CMFB_NODE} aid_cm 1e12",
     ]
     return lines
 
 
-def deck(name, configuration, pixel_level, reset_level, signal_level):
+def capacitance(name, node):
+    """Control lines that print c_{name}, the capacitance of a node driven by the AC source i{name}."""
+    return [
+        f"alter i{name} acmag=1",
+        f"ac lin 1 {PROBE_HZ} {PROBE_HZ}",
+        f"let {name}_admittance = 1/v({node})",
+        f"let c_{name} = imag({name}_admittance)/(2*pi*{PROBE_HZ})",
+        f"print c_{name}",
+        f"alter i{name} acmag=0",
+    ]
+
+
+def deck(name, configuration, pixel_level, bank_level, held_output):
     high, floating = CONFIGURATIONS[configuration]
-    held_output = -0.6 + 8 * (reset_level - signal_level)
     lines = [
         f"Noise of the channel in configuration {configuration}",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -102,40 +145,36 @@ def deck(name, configuration, pixel_level, reset_level, signal_level):
         "* PHASES",
         *phase_sources(high),
         "",
-        CHANNEL,
+        CHANNEL_LINE,
         f".include {ROOT}/benches/common/mux_load.sp",
         "",
         "* OPERATING-POINT AIDS",
-        *aids(floating, reset_level, signal_level, held_output),
+        *aids(floating, bank_level, held_output),
         "",
     ]
     control = ["set num_threads=1", "set filetype=ascii", "op"]
 
     if configuration == "cb":
-        output = "v(xdut.cb)"
-        lines += ["ixin 0 xdut.xin dc 0 ac 0"]
+        output = f"v({CHANNEL}.cb)"
+        lines += [f"ixin 0 {CHANNEL}.xin dc 0 ac 0"]
         control += [
             "alter vpd acmag=1",
             f"ac lin 1 {PROBE_HZ} {PROBE_HZ}",
-            "let gain_f1 = mag(v(xdut.cb)/v(pix))",
+            f"let gain_f1 = mag(v({CHANNEL}.cb)/v(pix))",
             "print gain_f1",
             "alter vpd acmag=0",
-            "alter ixin acmag=1",
-            f"ac lin 1 {PROBE_HZ} {PROBE_HZ}",
-            f"let c_xin = 1/(2*pi*{PROBE_HZ}*mag(v(xdut.xin)))",
-            "print c_xin",
-            "alter ixin acmag=0",
+            *capacitance("xin", f"{CHANNEL}.xin"),
         ]
     elif configuration in ("cr", "cs"):
-        output = f"v(xdut.{configuration})"
-        lines += ["icb 0 xdut.cb dc 0 ac 0"]
+        output = f"v({CHANNEL}.{configuration})"
+        lines += [f"icb_xin 0 {CHANNEL}.cb dc 0 ac 0"]
         control += [
-            "alter icb acmag=1",
+            *capacitance("cb_xin", f"{CHANNEL}.cb"),
+            "alter icb_xin acmag=1",
             f"ac lin 1 {PROBE_HZ} {PROBE_HZ}",
-            f"let gain_f2 = mag(v(xdut.{configuration})/v(xdut.cb))",
-            f"let c_cb_xin = 1/(2*pi*{PROBE_HZ}*mag(v(xdut.cb)))",
-            "print gain_f2 c_cb_xin",
-            "alter icb acmag=0",
+            f"let gain_f2 = mag(v({CHANNEL}.{configuration})/v({CHANNEL}.cb))",
+            "print gain_f2",
+            "alter icb_xin acmag=0",
         ]
     elif configuration == "ph1":
         # The charge left on each summing node when ph1e opens reaches the output as
@@ -144,25 +183,25 @@ def deck(name, configuration, pixel_level, reset_level, signal_level):
         # is taken at its unit plates because the gain switches filter linep above 100 MHz.
         output = "v(frozen)"
         lines += [
-            "icr 0 xdut.cr dc 0 ac 0",
-            "e_plate plate 0 xdut.xcds.cfp xdut.xcds.cfn 1",
-            "e_bg0 bank0 plate xdut.xcds.bg0 0 1",
-            "e_bg1 bank1 bank0 xdut.xcds.bg1 0 1",
-            "e_bg2 bank2 bank1 xdut.xcds.bg2 0 2",
-            "e_bg3 bank3 bank2 xdut.xcds.bg3 0 4",
-            "e_line line bank3 xdut.xcds.linem 0 -8",
-            "e_node frozen line xdut.xcds.inn xdut.xcds.inp -10",
+            f"icr 0 {CHANNEL}.cr dc 0 ac 0",
+            f"e_plate plate 0 {STAGE}.cfp {STAGE}.cfn 1",
+            f"e_bg0 bank0 plate {STAGE}.bg0 0 1",
+            f"e_bg1 bank1 bank0 {STAGE}.bg1 0 1",
+            f"e_bg2 bank2 bank1 {STAGE}.bg2 0 2",
+            f"e_bg3 bank3 bank2 {STAGE}.bg3 0 4",
+            f"e_line line bank3 {STAGE}.linem 0 -8",
+            f"e_node frozen line {STAGE}.inn {STAGE}.inp -10",
         ]
         control += [
             "alter vq_ph1e dc=0",
             "alter icr acmag=1",
-            f"ac lin 1 {PROBE_HZ * 10} {PROBE_HZ * 10}",
-            "let line_share = mag(v(xdut.xcds.inn)/v(xdut.xcds.linep))",
+            f"ac lin 1 {PROBE_HZ} {PROBE_HZ}",
+            f"let line_share = real(v({STAGE}.inn)/v({STAGE}.linep))",
             "set line_share = $&line_share",
             "alter icr acmag=0",
             "alter vrefps acmag=1",
-            f"ac lin 1 {PROBE_HZ * 10} {PROBE_HZ * 10}",
-            "let plate_share = mag(v(xdut.xcds.inn)/v(xdut.xcds.cfp))",
+            f"ac lin 1 {PROBE_HZ} {PROBE_HZ}",
+            f"let plate_share = real(v({STAGE}.inn)/v({STAGE}.cfp))",
             "alter vrefps acmag=0",
             f"alter vq_ph1e dc={os.environ['SIGNOFF_VDD']}",
             "let bank_over_cf = $line_share/plate_share",
@@ -183,11 +222,11 @@ def deck(name, configuration, pixel_level, reset_level, signal_level):
         ]
     else:
         output = "v(muxp,muxn)"
-        lines += ["ics 0 xdut.cs dc 0 ac 0"]
+        lines += [f"ics 0 {CHANNEL}.cs dc 0 ac 0"]
         control += [
             "alter ics acmag=1",
             f"ac lin 1 {PROBE_HZ} {PROBE_HZ}",
-            "let gain_stage = mag(v(muxp,muxn)/v(xdut.cs))",
+            f"let gain_stage = mag(v(muxp,muxn)/v({CHANNEL}.cs))",
             "print gain_stage",
             "alter ics acmag=0",
         ]
@@ -202,10 +241,28 @@ def deck(name, configuration, pixel_level, reset_level, signal_level):
     return "\n".join(lines)
 
 
-def simulate(name, text):
+def core_is_drawn(netlist):
+    """True when the cells hand over cds_core as its flat extraction rather than its schematic."""
+    body = []
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "cds_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside:
+            body.append(words)
+    if not body:
+        raise ValueError(f"{netlist}: no cds_core subcircuit")
+    return not any(words and words[-1] == "cds_ota" for words in body)
+
+
+def simulate(name, configuration, pixel_level=RESET_LEVEL, bank_level=RESET_LEVEL, held_output=-0.6):
+    """One ngspice run: the figures that it prints and the vectors of its noise output."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     path = folder / f"{name}.sp"
-    path.write_text(text)
+    path.write_text(deck(name, configuration, pixel_level, bank_level, held_output))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -214,49 +271,54 @@ def simulate(name, text):
     for marker in ("Fatal", "Error", "aborted", "singular"):
         if marker in log:
             raise RuntimeError(f"{name}: '{marker}' in the ngspice log")
-    return log, folder / f"{name}.raw"
+    figures = noise.read_figures(log, FIGURES[configuration] + ["noise_done"])
+    raw = folder / f"{name}.raw"
+    vectors = noise.read_raw(raw)
+    raw.unlink()
+    return figures, vectors
 
 
 # EVENTS
 
 def main():
     started = time.monotonic()
-    runs = {
-        "cb_reset": ("cb", RESET_LEVEL, RESET_LEVEL, RESET_LEVEL),
-        "cr": ("cr", RESET_LEVEL, RESET_LEVEL, RESET_LEVEL),
-        "ph1": ("ph1", RESET_LEVEL, RESET_LEVEL, RESET_LEVEL),
-    }
-    for level in SIGNAL_LEVELS:
-        tag = f"{level * 1000:.0f}"
-        runs[f"cb_signal_{tag}"] = ("cb", level, RESET_LEVEL, level)
-        runs[f"cs_{tag}"] = ("cs", RESET_LEVEL, RESET_LEVEL, level)
-        runs[f"ph2_{tag}"] = ("ph2", RESET_LEVEL, RESET_LEVEL, level)
-
-    def run(name):
-        return name, simulate(name, deck(name, *runs[name]))
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(pool.map(run, runs))
-
     figures = {}
     variances = {}
-    for name, (log, raw) in results.items():
-        configuration = runs[name][0]
-        wanted = {"cb": ["gain_f1", "c_xin"], "cr": ["gain_f2", "c_cb_xin"], "cs": ["gain_f2", "c_cb_xin"],
-                  "ph1": ["bank_over_cf", "total_over_cf"], "ph2": ["gain_stage"]}[configuration]
-        figures[name] = noise.read_figures(log, wanted + ["noise_done"])
-        frequency, total, flicker = noise.split_spectrum(noise.read_raw(raw))
-        # F2 and the OTA meet the reset level at the end of ph1 and the signal level in
-        # ph2, so their flicker is a CDS pair too, taken at the latest output read.
-        interval = {"cb": F1_INTERVAL, "cr": F2_INTERVAL, "cs": F2_INTERVAL}.get(configuration, BANK_INTERVAL)
+
+    def run(name, configuration, interval, **levels):
+        figures[name], vectors = simulate(name, configuration, **levels)
+        frequency, total, flicker = noise.split_spectrum(vectors)
         variances[name] = noise.sampled_variance(frequency, total, flicker, interval)
-        raw.unlink()
+        return frequency, vectors
+
+    # The reset-level runs come first because they give the stage gain that places full scale.
+    # F2 and the OTA meet the reset level at the end of ph1 and the signal level in ph2,
+    # so their flicker is a CDS pair too, taken at the latest output read.
+    run("cb_reset", "cb", F1_INTERVAL)
+    run("cr", "cr", F2_INTERVAL)
+    frequency, ph1_vectors = run("ph1", "ph1", BANK_INTERVAL)
+    drawn = core_is_drawn(os.environ["SIGNOFF_NETLIST"])
+    groups = PH1_SOURCES_DRAWN if drawn else PH1_SOURCES
+    ph1_sources = noise.group_variances(frequency, noise.source_spectra(ph1_vectors), groups, BANK_INTERVAL)
+    noise.check_sum(ph1_sources.values(), variances["ph1"])
+
+    # Held output from the stage's own gain, n Cu/Cf times F2, so that full scale sits at +0.6 V
+    stage_gain = figures["ph1"]["bank_over_cf"] * figures["cr"]["gain_f2"]
+    full_scale_bank = RESET_LEVEL - OUTPUT_SWING / stage_gain
+    signals = {"dark": (RESET_LEVEL, RESET_LEVEL), "full": (RESET_LEVEL - PIXEL_FULL_SCALE, full_scale_bank)}
+    for tag, (pixel_level, bank_level) in signals.items():
+        held_output = -OUTPUT_SWING / 2 + stage_gain * (RESET_LEVEL - bank_level)
+        levels = {"bank_level": bank_level, "held_output": held_output}
+        run(f"cb_signal_{tag}", "cb", F1_INTERVAL, pixel_level=pixel_level, **levels)
+        run(f"cs_{tag}", "cs", F2_INTERVAL, **levels)
+        run(f"ph2_{tag}", "ph2", BANK_INTERVAL, **levels)
 
     # Chain gain from its parts: F1, two shares of xin, two passes of F2 and the stage
     gain_f1 = figures["cb_reset"]["gain_f1"]
     gain_f2 = figures["cr"]["gain_f2"]
-    share = 1 - figures["cb_reset"]["c_xin"] / figures["cr"]["c_cb_xin"]
-    gain_stage = figures["ph2_1200"]["gain_stage"]
+    c_xin = figures["cb_reset"]["c_xin"]
+    share = 1 - c_xin / figures["cr"]["c_cb_xin"]
+    gain_stage = figures["ph2_dark"]["gain_stage"]
     chain = gain_f1 * share * gain_f2 * share * gain_stage
     from_cb = share * gain_f2 * share * gain_stage
     from_cr = share * gain_stage
@@ -276,13 +338,19 @@ def main():
     print("* estimate from .noise in each sampling configuration, switch kT/C included;"
           " ngspice has no periodic noise analysis")
     print(f"* worst signal level: Cb {signal_cb}, Cs {signal_cs}, ph2 {signal_ph2}")
+    print("* end-of-ph1 sources: " + ("the extracted core as one" if drawn else "by instance in the core"))
     print(f"chain_gain = {chain:.4f}")
+    print(f"c_xin_ff = {c_xin * 1e15:.3f}")
+    print(f"xin_share = {share:.5f}")
     print(f"bank_over_cf = {figures['ph1']['bank_over_cf']:.4f}")
     print(f"total_over_cf = {figures['ph1']['total_over_cf']:.4f}")
+    print(f"full_scale_bank_v = {full_scale_bank:.4f}")
     for event, variance in events.items():
         print(f"event_{event}_uv = {variance ** 0.5 * 1e6:.2f}")
+    for source, variance in ph1_sources.items():
+        print(f"event_ph1_{source}_uv = {noise.refer(variance, 1.0, chain) ** 0.5 * 1e6:.2f}")
     print(f"noise_uv = {noise.total_rms(events.values()) * 1e6:.2f}")
-    print(f"* {len(runs)} runs in {time.monotonic() - started:.0f} s")
+    print(f"* {len(variances)} runs in {time.monotonic() - started:.0f} s")
 
 
 if __name__ == "__main__":

@@ -30,16 +30,19 @@ xmuxp outp muxp mux_en mux_en_b vdd 0 tgate
 xmuxn outn muxn mux_en mux_en_b vdd 0 tgate
 cmuxp muxp 0 2p
 cmuxn muxn 0 2p
-xcfp vcm outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcfn vcm outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcfp vcm outp sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
+xcfn vcm outn sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 
 * DC FEEDBACK, AC DRIVE
 * The offset sources move the outputs apart by twice their value, and the inductors open the loop above
-* a millihertz.
+* a millihertz. vdrop lowers the input common mode along with the output step, as the plus bank does in
+* ph2 (n (Vr - Vs)/18, which is 67 mV at gain 8 full scale and zero at dark).
 voffp outp fbn dc 0
 voffn fbp outn dc 0
-lfbn fbn inn 1e6
-lfbp fbp inp 1e6
+vdropp fbn fbn_cm dc 0
+vdropn fbp fbp_cm dc 0
+lfbn fbn_cm inn 1e6
+lfbp fbp_cm inp 1e6
 vsigp sigp 0 dc 0 ac 0.5
 vsign sign 0 dc 0 ac 0.5 180
 csigp sigp inp 1
@@ -48,26 +51,40 @@ csign sign inn 1
 .control
 set num_threads=1
 let a0min = 1000
+let marginmin = 1
 
-foreach offset -0.3 -0.15 0 0.15 0.3
+* OUTPUT SWEEP
+* Each output from 0.532 to 1.168 V: full scale plus the 3% gain tolerance of the 1.2 V swing.
+foreach offset -0.318 -0.2 -0.1 0 0.1 0.2 0.318
+  let drop = max(0, 0.0335 + 0.1117 * $offset)
   alter voffp dc = $offset
   alter voffn dc = $offset
+  alter vdropp dc = $&drop
+  alter vdropn dc = $&drop
   op
-  print v(outp) v(outn)
+  * The tail margin is its Vds less its Vdsat, least at full scale where the input common mode is lowest
+  let margin = v(xota.tail) - @m.xota.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+  print v(outp) v(outn) v(inp) margin
+  let marginmin = min(marginmin, margin)
   ac dec 20 1 1e9
   let gain_db = db((v(outp) - v(outn))/(v(inp) - v(inn)))
   meas ac a0_point find gain_db at=10
   let a0min = min(a0min, a0_point)
 end
 
+* UNITY-GAIN FREQUENCY
 alter voffp dc = 0
 alter voffn dc = 0
+alter vdropp dc = 0
+alter vdropn dc = 0
 ac dec 50 1e4 1e9
 let gain_db = db((v(outp) - v(outn))/(v(inp) - v(inn)))
 meas ac ugf when gain_db=0
 let ugf_mhz = ugf/1e6
+let tail_margin_mv = marginmin * 1000
 echo "ugf_ota_mhz = $&ugf_mhz"
 echo "a0_ota_db = $&a0min"
+echo "tail_margin_mv = $&tail_margin_mv"
 
 op
 let i_ota = abs(i(vsense))*1e6

@@ -1,6 +1,5 @@
 psrr: CDS stage and transfer follower at gain 8, 10 mV of 100 kHz on the supply, held output
 
-.include $ROOT/spice/cds_stage.spice
 .include $ROOT/benches/common/phases.sp
 
 * SUPPLY WITH RIPPLE
@@ -20,8 +19,8 @@ xf2 xin f2out nbias vdd 0 transfer_follower
 .include $ROOT/benches/common/gain8.sp
 
 xbias ibias nbias pbias ncas pcas vcmfb vdd 0 bias
-xcds f2out vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn
-+ nbias pbias ncas pcas vcmfb vdd 0 cds_stage
+xcore f2out vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn outp outn cmfb cmfb
++ nbias pbias ncas pcas vcmfb vdd 0 cds_core
 .include $ROOT/benches/common/mux_load.sp
 
 .control

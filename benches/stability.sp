@@ -80,7 +80,7 @@ xf2_lti_switch f2_lti_out f2_lti_far f2_lti_en f2_lti_en_b vdd 0 tgate
 cf2_lti_wire f2_lti_far 0 5f
 if2_lti 0 f2_lti_out dc 0 ac 1
 
-* F2 HEAVIEST LOAD, 1.8 PF THROUGH THE BANK SWITCH
+* F2 HEAVIEST LOAD, THE EIGHT BANK UNITS THROUGH THE BANK SWITCH
 if2_hvv_bias vdd f2_hvv_nbias 10u
 xf2_hvv_bias f2_hvv_nbias f2_hvv_nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rf2_hvv_phase f2_phase f2_hvv_phase 1k
@@ -89,7 +89,7 @@ rf2_hvv_src f2_level f2_hvv_in 10k
 xf2_hvv f2_hvv_in f2_hvv_out f2_hvv_nbias vdd 0 transfer_follower
 xf2_hvv_switch f2_hvv_out f2_hvv_far f2_hvv_en f2_hvv_en_b vdd 0 tgate
 cf2_hvv_wire f2_hvv_far 0 5f
-xf2_hvv_load f2_hvv_far 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+xf2_hvv_load f2_hvv_far 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=8
 if2_hvv f2_hvv_out xf2_hvv.fb dc 0 ac 1
 
 if2_hvi_bias vdd f2_hvi_nbias 10u
@@ -100,72 +100,38 @@ rf2_hvi_src f2_level f2_hvi_in 10k
 xf2_hvi f2_hvi_in f2_hvi_out f2_hvi_nbias vdd 0 transfer_follower
 xf2_hvi_switch f2_hvi_out f2_hvi_far f2_hvi_en f2_hvi_en_b vdd 0 tgate
 cf2_hvi_wire f2_hvi_far 0 5f
-xf2_hvi_load f2_hvi_far 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+xf2_hvi_load f2_hvi_far 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=8
 if2_hvi 0 f2_hvi_out dc 0 ac 1
 
-* CDS OTA LOOPS
+* CDS CORE LOOPS
 
-* Each loop gets its own copy of the stage, broken between the OTA pins (outp, outn, cmfb) and the
-* network that they drive.
+* The core brings each loop out split: outp and outn are the OTA pins, fbp and fbn the network that they
+* drive, cmfb the CMFB output and cmfb_ota the OTA's sink gates. Each loop gets its own copy of this fixture
+* and is broken between those pairs.
 
-.subckt ota_stage vdd vcm refp refn ph1e_in ph1_in ph2_in outp outn netp netn cmfb cmfb_net
+.subckt core_loop vdd vcm refp refn ph1e ph1 ph2 outp outn fbp fbn cmfb cmfb_ota
 iref vdd ibias 10u
 xbias ibias nbias pbias ncas pcas vcmfb vdd 0 bias
-xamp inp inn outp outn cmfb nbias pbias ncas pcas vdd 0 cds_ota
 
-* PHASE DRIVERS
-xdrive1e ph1e_in ph1e ph1e_b vdd 0 phase_driver
-xdrive1 ph1_in ph1 ph1_b vdd 0 phase_driver
-xdrive2 ph2_in ph2 ph2_b vdd 0 phase_driver
-xdriverd vdd rd rd_b vdd 0 phase_driver
-xdrivemux vdd mux_en mux_en_b vdd 0 phase_driver
-
-* CMFB
-xcmfb netp netn vcm vcmfb cmfb_net ph1 ph1_b ph2 ph2_b vdd 0 cds_cmfb
+* Gain 8 with rd closed, the bank line held at vcm by the input.
+xcore vcm vcm refp refn vdd ph1e ph1 ph2 vdd vdd vdd vdd outp outn fbp fbn cmfb cmfb_ota
++ nbias pbias ncas pcas vcmfb vdd 0 cds_core
 
 * The refresh leaves cmfb without a DC path. This source holds the operating point that the refresh
 * reaches (Cc charged to vcm - vcmfb), and the 10 MOhm keeps it out of the loop above a few kHz.
-bservo servo 0 v = (v(netp) + v(netn))/2 - v(vcm) + v(vcmfb)
-rservo servo cmfb_net 10meg
+bservo servo 0 v = (v(fbp) + v(fbn))/2 - v(vcm) + v(vcmfb)
+rservo servo cmfb 10meg
 
-* RESET SHORTS AND FEEDBACK CAPACITORS
 * In amplify the summing nodes hold the charge of the reset phase, which an operating point cannot
 * see, and switch leakage at 105 C would pull them off. The inductors put them back at the reset level
 * and are open at every frequency that the margins use.
-lholdp inn netp 1e6
-lholdn inp netn 1e6
-xshortp inn netp ph1e ph1e_b vdd 0 tgate
-xshortn inp netn ph1e ph1e_b vdd 0 tgate
-xcfp inn platep sky130_fd_pr__cap_mim_m3_1 w=9.59 l=9.59
-xcfn inp platen sky130_fd_pr__cap_mim_m3_1 w=9.59 l=9.59
-xrefp platep refp ph1 ph1_b vdd 0 tgate
-xrefn platen refn ph1 ph1_b vdd 0 tgate
-xfbp platep netp ph2 ph2_b vdd 0 tgate
-xfbn platen netn ph2 ph2_b vdd 0 tgate
-
-* INPUT BANKS, EIGHT UNITS A SIDE
-xbankp1 inn linep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankp2 inn linep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankp3 inn linep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankp4 inn linep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankp5 inn linep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankp6 inn linep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankp7 inn linep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankp8 inn linep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankn1 inp linen sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankn2 inp linen sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankn3 inp linen sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankn4 inp linen sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankn5 inp linen sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankn6 inp linen sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankn7 inp linen sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbankn8 inp linen sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrdp linep vcm rd rd_b vdd 0 tgate
-xrdn linen vcm rd rd_b vdd 0 tgate
+lholdp xcore.inn fbp 1e6
+lholdn xcore.inp fbn 1e6
 
 * MUX LINE LOAD
-xmuxp netp muxp mux_en mux_en_b vdd 0 tgate
-xmuxn netn muxn mux_en mux_en_b vdd 0 tgate
+xdrivemux vdd mux_en mux_en_b vdd 0 phase_driver
+xmuxp outp muxp mux_en mux_en_b vdd 0 tgate
+xmuxn outn muxn mux_en mux_en_b vdd 0 tgate
 xcmuxp muxp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2
 xcmuxn muxn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2
 .ends
@@ -180,7 +146,7 @@ vota_low ota_low 0 0
 
 * AMPLIFY, DIFFERENTIAL LOOP
 xota_amp ota_vdd ota_vcm ota_refp ota_refn ota_low ota_low ota_high ota_amp_outp ota_amp_outn ota_amp_netp
-+ ota_amp_netn ota_amp_cmfb ota_amp_cmfb ota_stage
++ ota_amp_netn ota_amp_cmfb ota_amp_cmfb core_loop
 vota_amp_p ota_amp_outp ota_amp_netp dc 0 ac 0
 vota_amp_n ota_amp_outn ota_amp_netn dc 0 ac 0
 iota_amp_p 0 ota_amp_netp dc 0 ac 0
@@ -188,7 +154,7 @@ iota_amp_n 0 ota_amp_netn dc 0 ac 0
 
 * RESET, DIFFERENTIAL LOOP
 xota_rst ota_vdd ota_vcm ota_refp ota_refn ota_high ota_high ota_low ota_rst_outp ota_rst_outn ota_rst_netp
-+ ota_rst_netn ota_rst_cmfb ota_rst_cmfb ota_stage
++ ota_rst_netn ota_rst_cmfb ota_rst_cmfb core_loop
 vota_rst_p ota_rst_outp ota_rst_netp dc 0 ac 0
 vota_rst_n ota_rst_outn ota_rst_netn dc 0 ac 0
 iota_rst_p 0 ota_rst_netp dc 0 ac 0
@@ -196,7 +162,7 @@ iota_rst_n 0 ota_rst_netn dc 0 ac 0
 
 * AMPLIFY, COMMON-MODE LOOP
 xota_cm ota_vdd ota_vcm ota_refp ota_refn ota_low ota_low ota_high ota_cm_outp ota_cm_outn ota_cm_outp
-+ ota_cm_outn ota_cm_cmfb ota_cm_net ota_stage
++ ota_cm_outn ota_cm_net ota_cm_cmfb core_loop
 vota_cm_probe ota_cm_cmfb ota_cm_net dc 0 ac 0
 iota_cm_probe 0 ota_cm_net dc 0 ac 0
 

@@ -183,3 +183,78 @@ def total_rms(variances):
     if not values or any(not math.isfinite(value) or value < 0 for value in values):
         raise ValueError("variances must be finite and not negative")
     return math.sqrt(sum(values))
+
+
+# SOURCES
+
+def _source_path(name):
+    """Instance path of a noise source from its ngspice vector name."""
+    path = name[len("onoise") + 1:]
+    if len(path) > 2 and path[1] == "." and path[0].isalpha():
+        path = path[2:]  # element letter of a source inside a subcircuit
+    return path
+
+
+def source_spectra(vectors):
+    """Total and flicker output densities (V^2/Hz) of each noise source, keyed by instance path.
+
+    ngspice saves every source's total under onoise.<letter>.<path> or onoise_<path>, with its
+    flicker part under the same name plus .1overf or _1overf, and its other generators under
+    further suffixes. The totals must add up to onoise_spectrum, so a source that is missed or
+    counted twice fails.
+    """
+    if "onoise_spectrum" not in vectors:
+        raise ValueError("noise output lacks onoise_spectrum")
+    names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
+    totals = [name for name in names if name + ".1overf" in vectors or name + "_1overf" in vectors]
+    if not totals:
+        raise ValueError("noise output holds no per-source vectors")
+    generators = {name for name in names for total in totals
+                  if name != total and (name.startswith(total + ".") or name.startswith(total + "_"))}
+    unread = [name for name in names if name not in totals and name not in generators]
+    if unread:
+        raise ValueError("noise vectors of no known source: " + ", ".join(sorted(unread)[:5]))
+
+    sources = {}
+    for name in totals:
+        flicker_name = name + ".1overf" if name + ".1overf" in vectors else name + "_1overf"
+        total = np.asarray(vectors[name], dtype=float) ** 2
+        flicker = np.asarray(vectors[flicker_name], dtype=float) ** 2
+        path = _source_path(name)
+        if path in sources:
+            raise ValueError(f"two noise sources named {path}")
+        sources[path] = (total, np.minimum(flicker, total))
+
+    spectrum = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
+    summed = sum(total for total, _ in sources.values())
+    if not np.allclose(summed, spectrum, rtol=1e-6, atol=1e-40):
+        raise ValueError("the sources do not add up to the total output noise")
+    return sources
+
+
+def group_variances(frequency, sources, groups, interval=None):
+    """Sampled variance of each group of sources, the rest under 'other'.
+
+    A source belongs to the first group that names it or a subcircuit above it. A group
+    that takes no source fails, since its path no longer matches the netlist.
+    """
+    result = {name: 0.0 for name in groups}
+    taken = {name: 0 for name in groups}
+    result["other"] = 0.0
+    for path, (total, flicker) in sources.items():
+        owner = next((name for name, prefixes in groups.items()
+                      if any(path == prefix or path.startswith(prefix + ".") for prefix in prefixes)), "other")
+        result[owner] += sampled_variance(frequency, total, flicker, interval)
+        if owner in taken:
+            taken[owner] += 1
+    empty = [name for name, count in taken.items() if count == 0]
+    if empty:
+        raise ValueError("no noise source under " + ", ".join(empty))
+    return result
+
+
+def check_sum(parts, whole, tolerance=0.02):
+    """The parts of an event must add up to its variance (integration differs by interpolation only)."""
+    parts = list(parts)
+    if whole <= 0 or abs(sum(parts) - whole) > tolerance * whole:
+        raise ValueError(f"the sources add up to {sum(parts):.4g} V^2 against {whole:.4g} V^2")

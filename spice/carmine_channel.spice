@@ -1,7 +1,5 @@
 * carmine-column channel: pixel node to differential output
 
-.include cds_stage.spice
-
 .subckt carmine_channel vdd vss ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s
 + rd_r rd_s rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn
 
@@ -42,8 +40,10 @@ xcr cr vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xcs cs vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 cwf2 f2out vss 10f
 
-* CDS-GAIN STAGE
-xcds f2out vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn
-+ nbias pbias ncas pcas vcmfb vdd vss cds_stage
+* CDS-GAIN CORE
+* Its loops come out split (outp and fbp, outn and fbn, cmfb and cmfb_ota) and
+* are closed here.
+xcore f2out vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn outp outn cmfb cmfb
++ nbias pbias ncas pcas vcmfb vdd vss cds_core
 
 .ends carmine_channel

@@ -172,3 +172,97 @@ def test_figures_from_log():
 def test_missing_or_garbled_figures_raise(log):
     with pytest.raises(ValueError):
         noise.read_figures(log, ["gain_f1", "c_xin"])
+
+
+# SOURCES
+
+def source_vectors():
+    """Three sources in both of ngspice's naming styles, flat densities, flicker a quarter of each."""
+    densities = {"onoise.m.xdut.xcds.xota.xm1.msky130_fd_pr__nfet_01v8_lvt": 4e-16,
+                 "onoise_r.xdut.xf2.r1": 1e-16,
+                 "onoise_rrefp": 9e-16}
+    vectors = {"frequency": FREQUENCY}
+    for name, density in densities.items():
+        flicker = ".1overf" if name.startswith("onoise.") else "_1overf"
+        vectors[name] = np.full_like(FREQUENCY, math.sqrt(density))
+        vectors[name + flicker] = np.full_like(FREQUENCY, math.sqrt(density / 4))
+        vectors[name + (".id" if name.startswith("onoise.") else "_thermal")] = np.full_like(
+            FREQUENCY, math.sqrt(3 * density / 4))
+    vectors["onoise_spectrum"] = np.full_like(FREQUENCY, math.sqrt(14e-16))
+    return vectors
+
+
+def test_sources_are_keyed_by_instance_path():
+    sources = noise.source_spectra(source_vectors())
+    assert sorted(sources) == ["rrefp", "xdut.xcds.xota.xm1.msky130_fd_pr__nfet_01v8_lvt", "xdut.xf2.r1"]
+    total, flicker = sources["xdut.xf2.r1"]
+    assert total == pytest.approx(np.full_like(FREQUENCY, 1e-16))
+    assert flicker == pytest.approx(np.full_like(FREQUENCY, 0.25e-16))
+
+
+def test_sources_that_miss_the_total_raise():
+    vectors = source_vectors()
+    vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 1.01
+    with pytest.raises(ValueError):
+        noise.source_spectra(vectors)
+    vectors = source_vectors()
+    del vectors["onoise_rrefp"], vectors["onoise_rrefp_1overf"]
+    with pytest.raises(ValueError):
+        noise.source_spectra(vectors)
+
+
+def test_unknown_noise_vector_raises():
+    vectors = source_vectors()
+    vectors["onoise_something"] = FREQUENCY
+    with pytest.raises(ValueError):
+        noise.source_spectra(vectors)
+    with pytest.raises(ValueError):
+        noise.source_spectra({"frequency": FREQUENCY, "onoise_spectrum": FREQUENCY})
+
+
+def test_groups_take_their_sources_and_add_up():
+    sources = noise.source_spectra(source_vectors())
+    band = FREQUENCY[-1] - FREQUENCY[0]
+    groups = {"ota": ("xdut.xcds.xota",), "references": ("rrefp",)}
+    variances = noise.group_variances(FREQUENCY, sources, groups)
+    assert variances["ota"] == pytest.approx(4e-16 * band, rel=1e-9)
+    assert variances["references"] == pytest.approx(9e-16 * band, rel=1e-9)
+    assert variances["other"] == pytest.approx(1e-16 * band, rel=1e-9)
+    noise.check_sum(variances.values(), 14e-16 * band)
+
+
+def test_group_prefix_stops_at_an_instance_boundary():
+    sources = noise.source_spectra(source_vectors())
+    with pytest.raises(ValueError):
+        noise.group_variances(FREQUENCY, sources, {"ota": ("xdut.xcds.xot",)})
+
+
+def test_first_group_wins_in_either_order():
+    sources = noise.source_spectra(source_vectors())
+    band = FREQUENCY[-1] - FREQUENCY[0]
+    stage_first = noise.group_variances(FREQUENCY, sources, {"stage": ("xdut.xcds",), "channel": ("xdut",)})
+    assert stage_first["stage"] == pytest.approx(4e-16 * band, rel=1e-9)
+    assert stage_first["channel"] == pytest.approx(1e-16 * band, rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.group_variances(FREQUENCY, sources, {"channel": ("xdut",), "ota": ("xdut.xcds.xota",)})
+
+
+def test_group_flicker_goes_through_the_cds_filter():
+    flicker = 1e-12 / FREQUENCY
+    sources = {"xdut.xf2.xm1": (1e-22 + flicker, flicker), "xdut.xf2.xm2": (1e-22 + flicker, flicker)}
+    plain = noise.group_variances(FREQUENCY, sources, {"f2": ("xdut.xf2",)})
+    filtered = noise.group_variances(FREQUENCY, sources, {"f2": ("xdut.xf2",)}, 14e-6)
+    one = noise.sampled_variance(FREQUENCY, 1e-22 + flicker, flicker, 14e-6)
+    assert filtered["f2"] == pytest.approx(2 * one, rel=1e-12)
+    assert filtered["f2"] < 0.9 * plain["f2"]
+
+
+def test_parts_that_miss_the_whole_raise():
+    noise.check_sum([1.0, 2.0], 3.0)
+    noise.check_sum([2.0, 1.0], 3.03)
+    with pytest.raises(ValueError):
+        noise.check_sum([1.0, 2.0], 6.0)
+    with pytest.raises(ValueError):
+        noise.check_sum([1.0, 2.0], 1.5)
+    with pytest.raises(ValueError):
+        noise.check_sum([1.0], 0.0)

@@ -31,10 +31,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CS2 model=cap_mim_m3_1 W=12 L=
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l7 lab=topn}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l8 lab=botn}
 T {Cs 300 fF} 960 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 0 0 0 {name=CW1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 -30 0 1 {name=l9 lab=cmfb}
-C {devices/lab_pin.sym} 1200 30 0 1 {name=l10 lab=vss}
-T {estimated wire load} 1260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l11 lab=botp}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l12 lab=ph1}

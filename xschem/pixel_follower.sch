@@ -4,68 +4,124 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -300 -160 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -300 -140 0 0 {name=p2 lab=out}
-C {devices/ipin.sym} -300 -120 0 0 {name=p3 lab=nbias}
-C {devices/iopin.sym} -300 -100 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -300 -80 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=dio}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=tail}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=in}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {2x0.8 against flicker, cin under 4 fF} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=0.8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=out}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l6 lab=tail}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l7 lab=fb}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {matched to M1} 340 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_m1.sym} 450 -100 0 0 {name=R1 W=0.14 L=20 model=res_generic_m1 mult=1}
-C {devices/lab_pin.sym} 450 -130 0 1 {name=l9 lab=out}
-C {devices/lab_pin.sym} 450 -70 0 1 {name=l10 lab=fb}
-T {feedback wire, loop-break point} 470 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M3 L=5 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l12 lab=dio}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l13 lab=dio}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l14 lab=vdd}
-T {wide lvt keeps M1 saturated at slow} 40 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M4 L=5 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -230 0 1 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 320 -170 0 1 {name=l16 lab=out}
-C {devices/lab_pin.sym} 280 -200 0 0 {name=l17 lab=dio}
-C {devices/lab_pin.sym} 320 -200 0 1 {name=l18 lab=vdd}
-T {matched to M3} 340 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 450 200 0 0 {name=R2 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 450 170 0 1 {name=l19 lab=nbias}
-C {devices/lab_pin.sym} 450 230 0 1 {name=l20 lab=tail_gate}
-C {devices/lab_pin.sym} 430 200 0 0 {name=l21 lab=vss}
-T {220k with M7, pole near 1 MHz} 470 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M7 L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l22 lab=vss}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l24 lab=tail_gate}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l25 lab=vss}
-T {gate cap on the filtered tail bias} 640 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=2 W=4.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l26 lab=tail}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l28 lab=tail_gate}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l29 lab=vss}
-T {tail 12 uA on nbias} 40 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 0 0 0 {name=C1 m=1 value=5f}
-C {devices/lab_pin.sym} 600 -30 0 1 {name=l30 lab=out}
-C {devices/lab_pin.sym} 600 30 0 1 {name=l31 lab=vss}
-T {estimated wire load} 620 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 750 0 0 0 {name=C2 m=1 value=2f}
-C {devices/lab_pin.sym} 750 -30 0 1 {name=l32 lab=dio}
-C {devices/lab_pin.sym} 750 30 0 1 {name=l33 lab=vss}
-T {estimated wire load} 770 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -230 0 1 {name=l34 lab=out}
-C {devices/lab_pin.sym} 600 -170 0 1 {name=l35 lab=vss}
-T {2.8 pF with C4 narrows the noise band} 620 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -200 0 0 {name=C4 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 750 -230 0 1 {name=l901 lab=out}
-C {devices/lab_pin.sym} 750 -170 0 1 {name=l902 lab=vss}
+C {devices/ipin.sym} -500 -460 0 0 {name=p1 lab=in}
+C {devices/opin.sym} -500 -440 0 0 {name=p2 lab=out}
+C {devices/ipin.sym} -500 -420 0 0 {name=p3 lab=nbias}
+C {devices/iopin.sym} -500 -400 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -500 -380 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M3 L=1 W=96 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l12 lab=vdd}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l13 lab=vdd}
+N -20 -300 -40 -300 {}
+N -40 -300 -40 -240 {}
+N -40 -240 20 -240 {}
+C {devices/lab_pin.sym} -40 -300 0 0 {name=l17 lab=dio}
+T {wide short lvt diode keeps dio high for M1C at slow, 1.25 V in} 40 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M4 L=1 W=96 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -330 0 1 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l22 lab=dio}
+T {matched to M3} 340 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -180 0 0 {name=M4C L=2 W=144 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -180 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 280 -180 0 0 {name=l26 lab=pcg}
+N 320 -270 320 -210 {}
+T {output cascode, low density for 0.42 V of stack at 1.62 V} 340 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -60 0 0 {name=M1C L=0.5 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l30 lab=cg}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l31 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=M1 L=0.5 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 60 0 0 {name=l33 lab=in}
+C {devices/lab_pin.sym} 20 60 0 1 {name=l34 lab=vss}
+N 20 -270 20 -240 {}
+N 20 -240 20 -210 {}
+N 20 -210 20 -90 {}
+N 20 -30 20 30 {}
+T {input pair, body on vss, small to keep cin near 3 fF on pix} 40 40 0 0 0.2 0.2 {}
+T {cascode gates ride on the tail, so the pair keeps its Vds; low density keeps cg low for MPB at 1.62 V} 40 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -60 0 0 {name=M2C L=0.5 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 -60 0 0 {name=l42 lab=cg}
+C {devices/lab_pin.sym} 320 -60 0 1 {name=l43 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 60 0 0 {name=M2 L=0.5 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 60 0 1 {name=l45 lab=vss}
+N 320 -150 320 -120 {}
+N 320 -120 320 -90 {}
+N 320 -30 320 30 {}
+T {matched to M1} 340 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m1.sym} 420 -90 0 0 {name=R1 W=0.14 L=20 model=res_generic_m1 mult=1}
+N 320 -120 420 -120 {}
+N 420 -60 420 -10 {}
+N 420 -10 240 -10 {}
+N 240 -10 240 60 {}
+N 240 60 280 60 {}
+C {devices/lab_pin.sym} 240 60 0 0 {name=l56 lab=fb}
+T {feedback wire, loop-break point} 440 -100 0 0 0.2 0.2 {}
+N -230 120 20 120 {}
+N 20 120 180 120 {}
+N 180 120 320 120 {}
+N 20 90 20 120 {}
+N 320 90 320 120 {}
+N -230 90 -230 120 {}
+C {devices/lab_pin.sym} -230 120 0 0 {name=l64 lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 160 180 0 0 {name=M5 L=2 W=4.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 180 120 180 150 {}
+C {devices/lab_pin.sym} 140 180 0 0 {name=l67 lab=tail_gate}
+C {devices/lab_pin.sym} 180 210 0 1 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 180 180 0 1 {name=l69 lab=vss}
+T {tail 12 uA on nbias} 180 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 -300 0 0 {name=MPB L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -230 -330 0 1 {name=l72 lab=vdd}
+C {devices/lab_pin.sym} -230 -300 0 1 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} -270 -300 0 0 {name=l74 lab=dio}
+C {sky130_fd_pr/nfet_01v8.sym} -250 60 0 0 {name=MCB L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -230 60 0 1 {name=l76 lab=vss}
+N -230 -270 -230 -120 {}
+N -230 -120 -230 30 {}
+N -270 60 -270 30 {}
+N -270 30 -230 30 {}
+C {devices/lab_pin.sym} -230 -120 0 1 {name=l81 lab=cg}
+T {MPB feeds MCB from the mirror gate} -450 -250 0 0 0.2 0.2 {}
+T {standard-Vt diode on the tail sets the pair Vds near 0.2 V} -450 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -80 -240 0 0 {name=R3 L=170 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -80 -270 0 1 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} -100 -240 0 0 {name=l86 lab=vss}
+N -80 -210 -80 -180 {}
+T {190k at 1.25 uA drops about 0.2 V} -450 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -150 0 0 {name=MPD L=2 W=30 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -80 -150 0 1 {name=l90 lab=vdd}
+N -120 -150 -120 -120 {}
+N -120 -120 -80 -120 {}
+N -80 -120 -80 -60 {}
+C {devices/lab_pin.sym} -120 -120 0 0 {name=l94 lab=pcg}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -30 0 0 {name=MPS L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -120 -30 0 0 {name=l96 lab=tail_gate}
+C {devices/lab_pin.sym} -80 0 0 1 {name=l97 lab=vss}
+C {devices/lab_pin.sym} -80 -30 0 1 {name=l98 lab=vss}
+T {MPD at the density of M4C under R3 holds M4 near 0.2 V at every level, so the mirror stays balanced} -450 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -250 250 0 0 {name=R2 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -250 220 0 1 {name=l101 lab=nbias}
+C {devices/lab_pin.sym} -270 250 0 0 {name=l102 lab=vss}
+N -250 280 -250 310 {}
+N -250 310 -120 310 {}
+C {devices/lab_pin.sym} -250 310 0 0 {name=l105 lab=tail_gate}
+C {sky130_fd_pr/nfet_01v8.sym} -100 310 0 0 {name=M7 L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 280 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} -80 340 0 1 {name=l108 lab=vss}
+C {devices/lab_pin.sym} -80 310 0 1 {name=l109 lab=vss}
+T {220k with M7, pole near 1 MHz} -450 330 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 -180 0 0 {name=C2 m=1 value=2f}
+N 20 -210 100 -210 {}
+C {devices/lab_pin.sym} 100 -150 0 1 {name=l113 lab=vss}
+T {estimated wire load} 120 -190 0 0 0.2 0.2 {}
+N 420 -120 550 -120 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -90 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 550 -60 0 1 {name=l117 lab=vss}
+T {3.6 pF with C4 narrows the noise band; the wide mirror adds noise} 570 -100 0 0 0.2 0.2 {}
+N 550 -120 680 -120 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -90 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -60 0 1 {name=l121 lab=vss}
+N 680 -120 810 -120 {}
+C {devices/capa.sym} 810 -90 0 0 {name=C1 m=1 value=5f}
+C {devices/lab_pin.sym} 810 -60 0 1 {name=l124 lab=vss}
+T {estimated wire load} 830 -100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 810 -120 0 1 {name=l126 lab=out}

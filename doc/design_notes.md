@@ -84,12 +84,56 @@ corner that gave them.
   `stability` (a pole near 160 kHz, far below the 6 MHz crossing of the common-mode loop) and through a large
   inductor in `noise`.
 
+- **OTA gain at the top of the output range.** Over outputs of 0.532 to 1.168 V (full scale plus the 3% gain
+  tolerance) the first cut read 66.8 dB at ff, 1.62 V, 105 C and 67.5 dB at ss, 1.62 V, 105 C in `ota`. The lvt
+  PMOS cascode kept only 0.18 V of Vsd and the input pair's output conductance loaded the fold node. pcas was raised
+  (narrower pcas diode, W = 1), the PMOS sources went to L = 3 and the NMOS cascodes to L = 1.5. The worst case is
+  now 71.0 dB at ff, 1.62 V, 105 C.
+- **OTA tail near triode.** With the input common mode 67 mV below vcm at gain 8 full scale, the tail kept 22 mV
+  over its Vdsat at slow and 1 mV at ss, 1.62 V, 105 C. A wider input pair (W = 90, L = 1.5, six fingers) has less
+  Vgs, which leaves the tail 73 mV at slow and 62 mV at ss, 1.62 V, 105 C (`ota` prints tail_margin_mv). The tail
+  keeps the nbias density of the followers, so its own Vdsat did not move.
+- **Long PMOS cascodes cost phase margin.** L = 3 cascodes took pm_reset from 77 to 56 degrees at fast, so they
+  stay at L = 2.
+- **Slow common-mode start-up with long devices.** L = 4 sources with L = 3 sinks left 413 mV of common-mode error
+  after the first line and 45.7 mV after the second, because the refresh charges larger gates on pbias and cmfb.
+  L = 3 sources with L = 2 sinks read 9.7 mV at fast in `startup`.
+
 ## Noise
 
 - **False operating point in .noise.** The CMFB control node has no DC path in any phase, and a first .noise run
   found the outputs at 0.16 V. The noise decks hold it through a large inductor at the level the refresh reaches.
+- **End-of-ph1 event split.** The bench now groups the sources of that event by instance. At fast the first
+  cut's 161 uV was the OTA 103, F2 85, the ph1e shorts 47, the bank and xin switches 51, the bias 40, the ref
+  switches 9 and the rest 23 uV. Every term falls with the summing-node capacitance, so the unit went from 10 to
+  16 um (about 520 fF, Cf scaled alike), which brought the event to 108 uV at fast on the schematic. More input-pair
+  current made the bias term grow, and 3.2 pF output capacitors bought only 3 uV. On the extracted core the core's
+  devices are renumbered, so the bench prints the core as one source there.
+- **xin read from leakage.** The noise bench took the xin shares from the magnitude at 1 kHz, which read 64 fF at
+  ff, 1.62 V, 105 C, where the off switches' leakage dominates. The capacitance is now the imaginary part of the
+  node admittance at 100 kHz, 3.9 to 5.0 fF against 3.9 to 4.6 fF in `xin`.
+- **Floating pixel in the F1 samples.** pix floats on C_pd during samp, so F1's own noise returns to its input
+  through Cgs. One run at fast of the Cb deck with pix held by a voltage source read 93.2 uV on Cb against 112.6 uV
+  with pix floating, so the bench's floating pixel carries this feedback into noise_g8.
 - **Bank line filtered by the gain switches.** Taking the frozen bank charge at linep overstated the end-of-ph1
   event, since the gain switches filter linep above about 100 MHz. The bench takes the bank at its unit plates.
+
+## Layout
+
+- **Finger width.** The kit's MOSFET generator takes the width of one finger. The first LVS run shorted devices
+  that had been given the total width; the script passes W/nf.
+- **DRC.** Via1 and via2 needed landing pads for their one-direction enclosures, short devices' gate pads and the
+  metal3 collector pads were under minimum area, and one via4 lacked metal5 enclosure. Same-net landing pads left a
+  metal2 notch, which is now filled.
+- **Gain of the first drawn core.** core_gain_g8 read -3.3% on the first extraction. Parallel stubs of the ph1e
+  shorts ran along the summing nodes, the CMFB sense capacitors sat next to the summing-node collectors, summing
+  lines crossed units of the other side, and a vss trunk was crossed by inn's stubs only. The shorts now take the
+  summing node from below with a jog, the sense capacitors moved 15 um away, the array rows keep plus units on one
+  side, and the channel tracks are symmetric with empty neighbours. core_gain_g8 reads -0.08 to -0.18%.
+- **Links over the dummy ring.** Summing-node links over the dummy rows added about 50 fF to vss on each node. They
+  were replaced by two drops joined in the routing channel.
+- **Output wiring.** outn picked up 55 fF from the rd enable trunks. The outputs now take the top tracks of the
+  channel. Each output still carries about 320 fF of wiring, mostly to vss.
 
 ## Tools
 
