@@ -31,6 +31,9 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
 
+# The core's netlist carries its children's subcircuits.
+build/netlist/cds_core.spice: $(wildcard xschem/*.sch)
+
 build/sequencer.vvp: rtl/carmine_sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^

@@ -241,23 +241,6 @@ def deck(name, configuration, pixel_level, bank_level, held_output):
     return "\n".join(lines)
 
 
-def core_is_drawn(netlist):
-    """True when the cells hand over cds_core as its flat extraction rather than its schematic."""
-    body = []
-    inside = False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.lower().split()
-        if words[:2] == [".subckt", "cds_core"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside:
-            body.append(words)
-    if not body:
-        raise ValueError(f"{netlist}: no cds_core subcircuit")
-    return not any(words and words[-1] == "cds_ota" for words in body)
-
-
 def simulate(name, configuration, pixel_level=RESET_LEVEL, bank_level=RESET_LEVEL, held_output=-0.6):
     """One ngspice run: the figures that it prints and the vectors of its noise output."""
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -297,7 +280,7 @@ def main():
     run("cb_reset", "cb", F1_INTERVAL)
     run("cr", "cr", F2_INTERVAL)
     frequency, ph1_vectors = run("ph1", "ph1", BANK_INTERVAL)
-    drawn = core_is_drawn(os.environ["SIGNOFF_NETLIST"])
+    drawn = noise.core_is_drawn(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     groups = PH1_SOURCES_DRAWN if drawn else PH1_SOURCES
     ph1_sources = noise.group_variances(frequency, noise.source_spectra(ph1_vectors), groups, BANK_INTERVAL)
     noise.check_sum(ph1_sources.values(), variances["ph1"])

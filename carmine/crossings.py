@@ -28,12 +28,55 @@ GAIN_SPREAD_PCT = 2.0
 
 # CONFIGURATION
 
-def scratch_config():
-    lines = [f'include = "{CONFIG}"', ""]
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    raise ValueError(f"no TOML form for {value!r}")
+
+
+def scratch_config(paths):
+    """The project's configuration with the crossings as corners of their own.
+
+    Rows that carry a crossing of their own (`at`) are left out, because the run would repeat them at every corner.
+    """
+    merged = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        data.pop("include", None)
+        for key, value in data.items():
+            if isinstance(value, list):
+                merged.setdefault(key, []).extend(value)
+            elif isinstance(value, dict):
+                merged.setdefault(key, {}).update(value)
+            else:
+                merged[key] = value
+    merged["spec"] = [spec for spec in merged.get("spec", []) if "at" not in spec]
+    merged["fault"] = []
     for name, process, vdd, temp, passives in CROSSINGS:
-        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}",
-                  f'res = "{passives}"', f'cap = "{passives}"', ""]
-    return "\n".join(lines)
+        merged["corner"].append({"name": name, "process": process, "vdd": vdd, "temp": temp,
+                                 "res": passives, "cap": passives})
+
+    lines = []
+    for key, value in merged.items():
+        if not isinstance(value, (dict, list)) or (isinstance(value, list) and value and not isinstance(value[0], dict)):
+            lines.append(f"{key} = {toml_value(value)}")
+    for key, value in merged.items():
+        if isinstance(value, dict):
+            lines += ["", f"[{key}]"] + [f"{name} = {toml_value(item)}" for name, item in value.items()]
+    for key, value in merged.items():
+        if isinstance(value, list) and value and isinstance(value[0], dict):
+            for table in value:
+                lines += ["", f"[[{key}]]"] + [f"{name} = {toml_value(item)}" for name, item in table.items()]
+    return "\n".join(lines) + "\n"
 
 
 def read_rows(paths):
@@ -199,7 +242,7 @@ def main():
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     config = folder / "crossings.toml"
-    config.write_text(scratch_config())
+    config.write_text(scratch_config([LIMITS, CONFIG]))
     if args.values:
         values_path = Path(args.values)
     else:

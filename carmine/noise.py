@@ -55,6 +55,23 @@ def read_raw(path):
     return {name: values[:, column] for column, name in enumerate(names)}
 
 
+def core_is_drawn(netlist):
+    """True when a netlist holds cds_core as its flat extraction rather than its schematic."""
+    body = []
+    inside = False
+    for line in netlist.splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "cds_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside:
+            body.append(words)
+    if not body:
+        raise ValueError("no cds_core subcircuit in the netlist")
+    return not any(words and words[-1] == "cds_ota" for words in body)
+
+
 def read_figures(text, names):
     """Figures printed as 'name = number', the last of each name; every name must be there."""
     figures = {}

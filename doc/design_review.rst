@@ -111,3 +111,135 @@ run that covers it. Bench names are those of ``signoff/carmine.toml``.
      - risk to margin
      - Budget corrected to 108 uV at fast, 265 uV in total.
      - noise_g8 at fast
+
+Second round
+------------
+
+The first cut was read netlist by netlist, each block's shortest bench was
+run once at the crossings that the specification's ranges allow, and the
+changed plan was reviewed again. A later reading of the plan alone added the
+three cases at the end of the table (C1 to C3), which overlap R20 to R22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The plain follower pairs reach 35 to 37 dB at the sign-off corners
+       and 27 to 32 dB at 105 C and 1.62 V, so three passes lose 6 to 10%,
+       and a fixed Cf trim centres the loss but not its spread.
+     - breaks the channel rows at the crossings
+     - Pair drains cascoded by devices whose gates ride a diode step above
+       the tail, F2's body on its tail, Cf returned to 15.78 um against
+       16 um units.
+     - follower_a0_* rows at every corner and at both hot low-supply
+       settings; channel_slow_hot, channel_fast_low_supply,
+       gain_chain_g8_slow_hot; doc/crossings.md
+   * - R16
+     - The OTA loses gain above an output of about 1.15 V at 1.62 V and
+       105 C, and the settling bench drove the output 9% past full scale.
+     - breaks settling_g8 at a crossing
+     - pcas raised, longer PMOS sources and NMOS cascodes; the settling step
+       is set from the bank's real ratio so the output ends at +0.6 V.
+     - ota_a0 over 0.532 to 1.168 V with ota_a0_slow_hot and
+       ota_a0_fast_low_supply; settling_g8_fast_low_supply
+   * - R17
+     - The noise bench read xin's capacitance from the magnitude at 1 kHz,
+       where leakage dominates at 105 C (64 fF against 3.5 fF).
+     - false figure on a binding row
+     - Capacitance from the imaginary part of the admittance at 100 kHz,
+       printed as c_xin_ff beside the ``xin`` bench.
+     - noise_g8_fast_low_supply
+   * - R18
+     - noise_g8 read 291.8 uV at fast with 8 uV of margin before extraction;
+       the end-of-ph1 event (161 uV) was the largest term.
+     - risk to the extracted row
+     - The event is split by source; the unit went to 16 um with Cf alike.
+     - noise_g8 at every corner on the extracted core, and
+       noise_g8_fast_low_supply
+   * - R19
+     - The stability bench built its own copy of the CDS stage.
+     - the extracted core's stability is never shown
+     - The core brings its loops out split (outp and fbp, outn and fbn,
+       cmfb and cmfb_ota), joined one level up; the bench breaks them there.
+     - pm_amplify, pm_reset, pm_common_mode on the extracted core
+   * - R20
+     - The gain code was applied at the conversion line's ph1, so a code set
+       for a dim line converted the bright line before it.
+     - breaks the function for the user
+     - The sequencer captures the code as a line's rst starts and applies it
+       in the next line's ph1.
+     - ``frames`` sets gain 1 for one line between gain-8 lines
+       (channel_gain_change and channel_typical); the sequencer's own bench
+       is not built yet (pending)
+   * - R21
+     - F1's noise is budgeted for a driven input, but pix floats on C_pd
+       during samp.
+     - risk to noise_g8
+     - The noise bench floats pix on C_pd.
+     - one recorded run at fast: 112.6 uV on Cb with pix floating against
+       93.2 uV with pix held (doc/design_notes.md, Noise)
+   * - R22
+     - A plain mirror-loaded pair cannot give F2 56 dB and 2 fF of input
+       capacitance together.
+     - breaks the chain rows
+     - As R15, with F2's pair body on its tail.
+     - follower_a0_transfer and follower_cin_transfer rows; ``xin`` row;
+       both at every corner and in doc/crossings.md
+   * - R23
+     - With the body on the tail and a cascode added, the diode-side input
+       device has about -0.06 V of saturation margin at ss, 1.62 V, -40 C
+       and 1.25 V in.
+     - breaks the follower gain at slow
+     - A wide short mirror diode leaves 0.16 V (F2) and 0.24 V (F1) beyond
+       the 50 mV margin, so no level shift is needed.
+     - follower_headroom_pixel and follower_headroom_transfer at slow
+   * - R24
+     - Once the pair is cascoded the mirror sets A0, near 52 dB at 105 C.
+     - risk to the follower rows
+     - The mirror output is cascoded, with a gate that holds its Vsd near
+       0.2 V.
+     - follower_a0_*_slow_hot and follower_a0_*_fast_low_supply
+   * - R25
+     - Once the core is drawn a patch to the CMFB schematic changes nothing
+       that is simulated.
+     - breaks the planted fault
+     - The CMFB fault patches the layout script and the schematic alike;
+       the layout fault lives in signoff/cds_core.toml; the channel
+       instantiates the listed cds_core.
+     - cmfb_refresh_to_vss (startup_cm) in signoff/carmine.toml;
+       bank_unit_to_group2 (lvs) in signoff/cds_core.toml
+   * - R26
+     - The OTA tail has 0.18 V against a 0.185 V Vdsat at gain 8 full scale.
+     - risk to the OTA rows
+     - A wider input pair with less Vgs gives the tail 73 mV of margin at
+       slow; vcm stays at 0.85 V.
+     - ota_tail_margin at slow; ota_a0 and gain_cds at every corner
+   * - R27
+     - A 270 uV pre-layout target needs an end-of-ph1 event of 118 uV.
+     - risk to the schedule
+     - Target 285 uV with 150 uV for that event, and the levers that cost no
+       headroom first.
+     - noise_g8 at fast on the extracted core
+   * - C1
+     - F1's noise feeds back through its Cgs onto a floating pix, a factor
+       of about 1 + Cgs/(2 C_pd) that a driven-input bench hides.
+     - risk to noise_g8
+     - As R21.
+     - as R21
+   * - C2
+     - F2's plain topology cannot give 56 dB and 2 fF of input together.
+     - breaks the chain rows
+     - As R15 and R22.
+     - as R22
+   * - C3
+     - A new gain code is applied to the line before the one it was set
+       for.
+     - breaks the function for the user
+     - As R20.
+     - as R20

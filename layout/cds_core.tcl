@@ -4,7 +4,7 @@ set unit_w 16
 set cf_w 15.78
 set load_w 30
 set cmfb_sense_w 7
-set cmfb_store_w 12
+set cmfb_store_w 17
 
 # type W L nf units: units are separate instances, interleaved with the partner device
 set ota_source  {pfet_01v8     288  3   12 6}
@@ -560,6 +560,10 @@ proc draw_upper {upper_y} {
 }
 
 # CHANNEL
+proc is_digital {net} {
+    expr {[regexp {_enb?$} $net] || $net in {rd ph1e ph1 ph2 gain0 gain1 gain2 gain3}}
+}
+
 # Left-edge packing: a net's trunk spans its pins, and nets that do not overlap share a track.
 proc pack_tracks {} {
     global pins_below pins_above ports
@@ -592,22 +596,35 @@ proc pack_tracks {} {
         dict set track $net [list [llength $ends] $low $high]
         lappend ends 1e9 1e9
     }
+    # Switch enables and phase inputs swing rail to rail. They are packed in a group of their own above the
+    # analog trunks, two empty tracks away, because an enable trunk beside a bias or CMFB trunk kicked the
+    # output common mode by about 30 mV each time rd opened.
     set order [lsort -real -index 1 [lmap {net range} $span {list $net [lindex $range 0] [lindex $range 1]}]]
-    foreach item $order {
-        if {[lindex $item 0] in $fixed || [lindex $item 0] in $top} continue
-        lassign $item net low high
-        set chosen -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + 2.0 < $low} { set chosen $t; break }
-        }
-        if {$chosen < 0} {
-            set chosen [llength $ends]
-            lappend ends $high
+    foreach group {analog digital} {
+        if {$group eq "digital"} {
+            set first [expr {[llength $ends] + 2}]
+            lappend ends 1e9 1e9
         } else {
-            lset ends $chosen $high
+            set first 0
         }
-        dict set track $net [list $chosen $low $high]
+        foreach item $order {
+            lassign $item net low high
+            if {$net in $fixed || $net in $top} continue
+            if {([is_digital $net] ? "digital" : "analog") ne $group} continue
+            set chosen -1
+            for {set t $first} {$t < [llength $ends]} {incr t} {
+                if {[lindex $ends $t] + 2.0 < $low} { set chosen $t; break }
+            }
+            if {$chosen < 0} {
+                set chosen [llength $ends]
+                lappend ends $high
+            } else {
+                lset ends $chosen $high
+            }
+            dict set track $net [list $chosen $low $high]
+        }
     }
+    lappend ends 1e9
     foreach net $top {
         lassign [dict get $span $net] low high
         lappend ends 1e9

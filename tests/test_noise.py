@@ -266,3 +266,28 @@ def test_parts_that_miss_the_whole_raise():
         noise.check_sum([1.0, 2.0], 1.5)
     with pytest.raises(ValueError):
         noise.check_sum([1.0], 0.0)
+
+
+SCHEMATIC_CORE = """.subckt cds_core in out vdd vss
+xota inp inn outp outn cmfb nbias pbias ncas pcas vdd vss cds_ota
+xsep inn fbp ph1e_en ph1e_enb vdd vss tgate
+.ends
+"""
+DRAWN_CORE = """.subckt cds_core in out vdd vss
+X0 bg3 g3_en linep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X1 outp vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+.ends
+"""
+
+
+def test_core_schematic_and_extraction_told_apart():
+    assert noise.core_is_drawn(DRAWN_CORE) is True
+    assert noise.core_is_drawn(SCHEMATIC_CORE) is False
+    assert noise.core_is_drawn(".subckt other a b\nX0 a b x\n.ends\n" + DRAWN_CORE) is True
+
+
+def test_missing_core_fails():
+    with pytest.raises(ValueError):
+        noise.core_is_drawn(".subckt cds_ota a b\n.ends\n")
+    with pytest.raises(ValueError):
+        noise.core_is_drawn("")

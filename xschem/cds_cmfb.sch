@@ -23,14 +23,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CC2 model=cap_mim_m3_1 W=7 L=7
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l3 lab=cmfb}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l4 lab=outn}
 T {Cc 100 fF} 360 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CS1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CS1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l5 lab=topp}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l6 lab=botp}
-T {Cs 300 fF, three Cc for start-up} 660 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CS2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {Cs 600 fF, six Cc: the extracted cmfb node carries about 80 fF more, and two lines after power-up must land within 50 mV} 660 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CS2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l7 lab=topn}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l8 lab=botn}
-T {Cs 300 fF} 960 -20 0 0 0.2 0.2 {}
+T {Cs 600 fF} 960 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l11 lab=botp}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l12 lab=ph1}

@@ -58,21 +58,27 @@ not met or not built is listed, with its reason, in `signoff/pending`, which `ma
 
 ## Sign-off
 
-The project needs the `signoff` command on the path. It judges the benches in `signoff/carmine.toml` against
-the locked limits in `signoff/carmine.limits.toml` at every corner and mismatch sample, and plants the faults
-listed there. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends in
-SIGNOFF OPEN.
+The project needs the `signoff` command on the path; it is the project's sign-off, and only a last line of SIGNOFF
+PASS is signed off. `signoff run signoff/carmine.toml` judges the channel's benches against the locked limits in
+`signoff/carmine.limits.toml` at every corner and mismatch sample, with the drawn core simulated from its
+extraction and the followers, sampling capacitors, reset device and bias from their schematics, and plants the
+CMFB fault. `signoff run signoff/cds_core.toml` checks the drawn core alone: DRC in KLayout and Magic, LVS against
+its schematic, its gain on the extracted layout, and the planted layout fault. While rows stand in
+`signoff/pending` a run ends in SIGNOFF OPEN.
 
 ## Use
 
 ```
-make sim     # frames bench at typical: whole channel from the sequencer, prints each line, writes doc/frames_tt.png
-make check   # what CI runs: netlists, tests, signoff run on every configuration, the pending list
+make sim         # frames bench at typical: whole channel from the sequencer, prints each line, writes doc/frames_tt.png
+make crossings   # each block's shortest bench at the corners and crossings, writes doc/crossings.md (not in CI)
+make layout_png  # draws doc/cds_core_layout.png from the core's GDS
+make check       # what CI runs: netlists, layout, tests, signoff run on every configuration, the pending list
 ```
 
-`make` builds the leaf netlists from the xschem schematics into `build/netlist/`, compiles the sequencer for
-ngspice's d_cosim into `build/sequencer.vvp`, and makes a Python environment in `build/venv` with numpy, scipy,
-pytest and matplotlib. The machine must have ngspice 45, xschem, Icarus Verilog, the SKY130 kit under
+`make` builds the netlists from the xschem schematics into `build/netlist/`, draws the core with Magic into
+`build/layout/cds_core.gds` (the GDS is built, never committed), compiles the sequencer for ngspice's d_cosim into
+`build/sequencer.vvp`, and makes a Python environment in `build/venv` with numpy, scipy, pytest and matplotlib.
+The machine must have ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, the SKY130 kit under
 `$PDK_ROOT` and `signoff`. `.ci/run` installs the plain utilities and runs `make check`.
 
 ![output step against pixel step](doc/frames_tt.png)
@@ -81,13 +87,15 @@ pytest and matplotlib. The machine must have ngspice 45, xschem, Icarus Verilog,
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: pixel_follower, transfer_follower, tgate, tgate_min, tgate_hold, phase_driver, cds_ota, cds_cmfb, cds_bank, bias |
-| `spice/` | `cds_stage` (bank, OTA, CMFB, switches and drivers) and `carmine_channel` |
+| `xschem/` | leaf cells (pixel_follower, transfer_follower, tgate, tgate_min, tgate_hold, phase_driver, cds_ota, cds_cmfb, cds_bank, bias), the drawn core's schematic `cds_core`, the symbols it places, and an rc file that adds this folder to the kit's |
+| `layout/` | `cds_core.tcl`, the Magic script that draws the CDS-gain core, and `render.py`, which draws doc/cds_core_layout.png from its GDS |
+| `spice/` | `carmine_channel`, the channel above the cells |
 | `rtl/` | phase sequencer |
 | `benches/` | ngspice decks, the noise command bench and the psrr fit; `common/` holds levels, phases and loads |
-| `carmine/` | measurement code: figure parsing, sine fit, noise integration, the frames plot |
-| `tests/` | pytest for the measurement code, and `faults/` with the planted fault patches |
-| `doc/` | design review table, design notes, plots |
+| `carmine/` | measurement code: figure parsing, sine fit, noise integration, the frames plot, the crossings table |
+| `tests/` | pytest for the measurement code, `cases/` with its own inputs, and `faults/` with the planted fault patches |
+| `signoff/` | `carmine.toml` (the channel, kind models) and `cds_core.toml` (the drawn core, kind analog), each with its locked limits, and `pending` |
+| `doc/` | design review table, design notes, the crossings table, plots |
 
 ## Ports of carmine_channel
 

@@ -30,6 +30,33 @@ corner that gave them.
 - **Pair area sets input capacitance.** With the pair bulk on vss only the gate-source charge is bootstrapped, and
   the effective input is about 0.25 Cox W L. F2's pair stays at W = 1, L = 0.4 to keep xin under 5 fF.
 
+The followers were then redesigned to keep their loop gain by construction (third recorded attempt on the follower
+gain rows, which are now met at every corner and crossing):
+
+- **Pair DIBL.** The pair is cascoded by lvt devices whose gate (`cg`) sits a standard-Vt diode step (MCB, fed from
+  the mirror gate by MPB) above the tail, so the pair's Vds stays near 0.15 to 0.2 V at every level. `follower`
+  reads 57.6 dB or more at every corner and crossing, worst at ff, 1.62 V, 105 C.
+- **Mirror sets A0 once the pair is cascoded.** At 1.62 V with a 1.2 V output the mirror and its output cascode
+  share 0.42 V. A narrower output cascode gave 47 to 53 dB at the hot low-supply crossings, so both are wide
+  low-density lvt devices.
+- **Level-dependent mirror offset.** The first bias of the mirror's output cascode hung from `cg`, so the output
+  device's Vsd followed the level and the diode's did not. out - in moved from 5.7 to -0.7 mV over 0.8 to 1.2 V,
+  1.6% a pass at tt and 2% at ff, 1.62 V, 105 C, while the loop gain at 1 Hz read 62 dB. The cascode gate now
+  comes from a diode (MPD) at the cascode's density below a 190 kOhm drop, which holds the output device near
+  Vsd = 0.2 V. out - in moves by less than 0.6 mV over the range.
+- **Kit diode stalls the transient.** The isolated p-well under F2's pair (on its tail) was first modelled by
+  sky130_fd_pr__diode_pw2nd_05v5. That diode, its nvt variant and the parasitic pw2dn model each stop ngspice with
+  "timestep too small", even alone and reverse biased. The 60 fF junction is a MIM from the tail to vdd instead.
+- **F2 input capacitance at slow.** A 24 um pair read 2.2 fF (xin 5.22 fF) at slow, where the tail sinks leave
+  saturation at 0.8 V and -40 C and the tail stops following the gate. The 16 um pair reads 1.23 fF (xin 4.42 fF).
+- **Cascode bias headroom.** `cg` sits one Vds above the output, which starved MPB at 1.2 V and 1.62 V. Cascodes at
+  half the pair's current density keep `cg` low.
+- **F1 noise with a weak-inversion mirror.** F1's sampled noise rose 5% at fast. Its second output MIM grew from
+  22.4 to 30 um, which brought it back under the first cut's figure.
+- **No level shift.** A source-follower level shift between the diode drain and the mirror gates closes a local
+  two-pole loop through a 20 fF node, and the wide short mirror diode leaves 0.16 V (F2) and 0.24 V (F1) beyond
+  the 50 mV of the headroom condition at ss, 1.62 V, -40 C with 1.25 V in, so none is used.
+
 ## Switches
 
 - **Hold switch too leaky at low supply and hot.** A hold switch the size of `tgate` gave 0.36 mV of droop
@@ -50,6 +77,16 @@ corner that gave them.
   9.59 x 9.59 um against 10 x 10 um units, a fixed Cu/Cf of 1.086 that centres the chain gain. `gain_cds`
   compares the stage against this real ratio. After the change `line` reads -1.76% (slow), +0.99% (tt) and
   +1.66% (fast).
+- **Cf back toward the unit.** With the cascoded followers the chain loses 1.6 to 3.2% instead of 6 to 10%, and the
+  old Cu/Cf of 1.086 read +4.8 to +6.5% in `line`. Cf is 15.78 um against 16 um units (Cu/Cf = 1.026), which
+  centres the full-scale figures of the three corners and six crossing settings that were run.
+- **Dark pixel step when hot.** At 105 C leakage moves the dark pixel by 0.4 to 0.5 mV over the interval, which
+  `line` and `frames` divided into as though it were zero: a 10 mV step read 5% low for that alone. Each gain is now
+  taken between the dark line and the lit one, step against step.
+- **Small step after a full-scale line.** At ff, 1.62 V, 105 C a 10 mV line that follows a full-scale one reads
+  1.6 mV lower at the output than the same line after a dark one. A trace of the levels puts it in F2's copy onto Cr,
+  which starts from the previous full-scale level on F2's output and has 0.75 us to settle. It is kept as a case in
+  `line`, whose 10 mV line follows the full-scale one.
 - **First conversion after the operating point.** `gain_cds` read -196% and then -1.7% at gain 1 because its
   first line started from the operating point, where the switched-capacitor CMFB holds no charge and needs two
   refreshes. Every bench now discards its first line or two, as the channel itself does after reset (the first
@@ -143,6 +180,17 @@ corner that gave them.
 - **Parameters on a top-level xschem netlist.** xschem in batch mode writes no parameters on the .subckt line of
   the schematic that it netlists, so switch variants are separate fixed-size cells (`tgate`, `tgate_min`,
   `tgate_hold`).
+- **Cell symbols not found.** The core's schematic instantiates the leaf cells by symbol, and xschem with the kit's
+  rc file alone does not search this folder, so every instance netlisted as missing. `xschem/xschemrc` sources the
+  kit's file and adds the folder, and the Makefile fails a netlist that reports a missing symbol.
+- **Stale core netlist in LVS.** The core's netlist carries its children's subcircuits, but was rebuilt only when
+  its own schematic changed, so LVS compared the layout's new Cf with the old one. It now depends on every
+  schematic.
+- **Crossing rows repeated at every corner.** A row with `at` runs at that setting on whatever corner a
+  `signoff sim` names, so a crossings run over eight corners tripled the `line` runs. `make crossings` writes its
+  own configuration without those rows.
+- **Hand-run decks.** signoff's start-up file sets `ngbehavior=hsa`; a hand run without it read the OTA tail
+  margin as 11 mV where signoff read 22 mV.
 - **Readout noise over the limit at fast.** The first `noise` run read 335.8 uV at fast against 300 uV, with
   the end-of-ph1 event (181 uV) and the F1 samples onto Cb (142 uV each) furthest over their budgets. Three
   attempts, each run with `noise` at fast:
