@@ -22,6 +22,18 @@ CROSSINGS = (
     ("slow_passives_low", "ss", 1.62, -40, "low"),
     ("fast_passives_high", "ff", 1.98, 105, "high"),
 )
+# Reasons for the misses that the last run showed, printed beside them
+REASONS = {
+    "startup_cm": "the bench runs the phases through the 2 us supply ramp; hot, line 1's pixel is not reset before "
+                  "the ramp ends, drifts by leakage, and its conversion clips at -1.58 V, which drags the common mode "
+                  "while it is held; kept as the row startup_cm_slow_hot and listed in signoff/pending",
+    "follower_headroom_pixel": "the row holds the headroom case where it is tightest, ss, 1.62 V, -40 C; hot, the gain "
+                               "with 1.25 V in (the reset kick, above the 0.8 to 1.2 V range of the gain rows) falls "
+                               "to 53 to 56 dB",
+    "follower_headroom_transfer": "as for the pixel follower",
+    "gain spread": "the 10 mV line after a full-scale line at ff, 1.62 V, 105 C: F2's copy onto Cr starts from the "
+                   "previous line's level and keeps about 0.15 mV after its 0.75 us; the row itself (3%) is met",
+}
 GAIN_ROWS = ("channel_corners", "gain_chain_g1", "gain_chain_g2", "gain_chain_g4", "gain_chain_g8")
 GAIN_SPREAD_PCT = 2.0
 
@@ -223,7 +235,8 @@ def report(rows, values, run_name):
     if low < -GAIN_SPREAD_PCT or high > GAIN_SPREAD_PCT:
         missed.append(("gain spread", "all", f"{low:+.2f} to {high:+.2f}%"))
     if missed:
-        text += [f"- {name} at {corner}: {value}" for name, corner, value in missed]
+        text += [f"- {name} at {corner}: {value}" + (f" ({REASONS[name]})" if name in REASONS else "")
+                 for name, corner, value in missed]
     else:
         text.append("Nothing: every binding row and the gain spread are met at every corner and crossing.")
     return "\n".join(text) + "\n", missed
@@ -237,6 +250,7 @@ def main():
     parser.add_argument("--cores", default="6")
     parser.add_argument("--report", default="doc/crossings.md")
     parser.add_argument("--values", help="read this values.csv instead of running the benches")
+    parser.add_argument("--run", help="the run that made those values, for the report (with --values)")
     args = parser.parse_args()
 
     folder = Path(args.out)
@@ -257,6 +271,10 @@ def main():
 
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
     run_name = f"commit {commit.stdout.strip()}" if commit.returncode == 0 else "no commit"
+    if args.values:
+        if not args.run:
+            raise ValueError("--values needs --run, the run that made them")
+        run_name = args.run
     rows = read_rows([LIMITS, CONFIG])
     text, missed = report(rows, read_values(values_path), run_name)
     Path(args.report).write_text(text)

@@ -147,7 +147,8 @@ three cases at the end of the table (C1 to C3), which overlap R20 to R22.
      - pcas raised, longer PMOS sources and NMOS cascodes; the settling step
        is set from the bank's real ratio so the output ends at +0.6 V.
      - ota_a0 over 0.532 to 1.168 V with ota_a0_slow_hot and
-       ota_a0_fast_low_supply; settling_g8_fast_low_supply
+       ota_a0_fast_low_supply (71.1 dB); settling_g8_fast_low_supply
+       (0.072 mV)
    * - R17
      - The noise bench read xin's capacitance from the magnitude at 1 kHz,
        where leakage dominates at 105 C (64 fF against 3.5 fF).
@@ -160,8 +161,8 @@ three cases at the end of the table (C1 to C3), which overlap R20 to R22.
        the end-of-ph1 event (161 uV) was the largest term.
      - risk to the extracted row
      - The event is split by source; the unit went to 16 um with Cf alike.
-     - noise_g8 at every corner on the extracted core, and
-       noise_g8_fast_low_supply
+     - noise_g8 at every corner on the extracted core (247.2 uV at fast,
+       end-of-ph1 event 102 uV) and noise_g8_fast_low_supply (278.8 uV)
    * - R19
      - The stability bench built its own copy of the CDS stage.
      - the extracted core's stability is never shown

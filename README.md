@@ -20,41 +20,61 @@ The pixel follower F1 writes each level onto Cb, the transfer follower F2 copies
 and later reads it into the input bank of a fully differential switched-capacitor stage. During ph1 the stage
 stores the OTA offset across its input and feedback capacitors and puts the feedback capacitors' output plates on
 refp and refn, so a dark pixel reads refp - refn = -0.6 V and light moves the output toward +0.6 V. A SystemVerilog
-sequencer (`rtl/carmine_sequencer.sv`) makes the phases on a 20 MHz clock, 400 clocks a line.
+sequencer (`rtl/carmine_sequencer.sv`) makes the phases on a 20 MHz clock, 400 clocks a line. A gain code belongs
+to the line whose rst follows it. The sequencer captures it as that rst starts and applies it in the next line's
+ph1, where that line is converted.
 
 ## Results
 
-Every figure below is from one full sign-off run, `signoff run signoff/carmine.toml` on commit 0c75058, worst
-over the tt, slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 105 C) corners unless the row names one corner. The
-interval check was added to the frames bench after that run, and its figure is from `make sim` on the commit that
-added it; no later commit changes a circuit. Every figure is from the schematic, with junction areas and
-estimated wire loads. No layout exists yet, so no figure is extracted, and no figure is from the model.
+Every figure below is from one run of `.ci/run` on a clean clone of commit 12cc700 (`signoff run` on both
+configurations), worst over the tt, slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 105 C) corners unless the row
+names a corner or a crossing. The CDS-gain core (OTA, CMFB, both banks with Cf, the stage switches and their
+drivers) is simulated from its extracted layout (capacitance only) in every row that passes through it, marked
+"extracted core"; the followers, sampling capacitors, reset device and bias are schematics with junction areas and
+estimated wire loads. signoff's own table calls a row "schematic" whenever any of its cells is one. No figure is
+from the model, which is not built yet. The same rows at five more crossings of the specification's ranges are
+in [doc/crossings.md](doc/crossings.md), made by `make crossings` on the same commit.
 
 | Row | Figure | Limit | Corner | Bench | From | Status |
 |---|---|---|---|---|---|---|
-| channel_typical, line error at gain 8 | +0.32 to +0.99% | within 3% | tt | frames | schematic | met |
-| channel_corners, line error at gain 8 | +1.93% | within 3% | fast | line | schematic | met |
-| noise_g8, readout noise (.noise estimate plus kT/C) | 291.8 uV rms | 300 | fast | noise | schematic | met |
-| offset_g8, mean and 3 sigma, 24 samples | 1.40 mV | 2 | fast | offset | schematic | met |
-| gain_cds_g1 to g8, against the capacitor ratio | -0.41% | within 1% | tt | gain_cds | schematic | met |
-| gain_chain_g1 to g8, pixel to output | +2.25% | within 3% | fast | gain_chain | schematic | met |
-| gain_ratio_sigma, gain 8 over gain 1, 24 samples | 0.069% | 0.3% | slow | gain_ratio | schematic | met |
-| settling_g8, 4 us after rd_s closes | 0.014 mV | 0.2 mV | fast | settling | schematic | met |
-| nonlinearity_g1 | 0.095% FS | 0.5% FS | slow | linearity | schematic | met |
-| power | 213.7 uW | 400 uW | tt | power | schematic | met |
-| pm_pixel, pm_transfer | 77.2, 71.3 deg | 60 deg | fast | stability | schematic | met |
-| pm_amplify, pm_reset | 89.0, 76.9 deg | 60 deg | fast | stability | schematic | met |
-| pm_common_mode | 89.6 deg | 45 deg | fast | stability | schematic | met |
-| startup_cm | 14.4 mV | 50 mV | slow | startup | schematic | met |
-| cds_interval, pixel step against slope times the samp interval (14.0 us) | +0.22% | within 0.5% | tt | frames | schematic | met |
-| noise_g8_stretch | 291.8 uV rms | 200 | fast | noise | schematic | missed (stretch) |
-| psrr_stretch, at 100 kHz | 27.2 dB | 50 dB | slow | psrr | schematic | missed (stretch) |
-| follower_a0_pixel, follower_a0_transfer | 35.9, 35.1 dB | 56 dB | slow, fast | follower | schematic | missed, pending |
-| model_agreement, logic_*, flow_* | | | | |  | not built, pending |
+| channel_typical, line error at gain 8 (5 lines) | +0.18 to +0.46% | within 3% | tt | frames | extracted core | met |
+| channel_gain_change, the gain-1 line between gain-8 lines | -0.73% | within 3% | tt | frames | extracted core | met |
+| channel_corners, full scale and 10 mV lines | +0.21 to +1.02% | within 3% | slow | line | extracted core | met |
+| channel_slow_hot (ss, 1.62 V, 105 C) | +0.32 to +0.68% | within 3% | slow, 105 C | line | extracted core | met |
+| channel_fast_low_supply (ff, 1.62 V, 105 C) | -2.71% (10 mV line), -0.49% (full scale) | within 3% | fast, 1.62 V | line | extracted core | met |
+| noise_g8 (.noise estimate plus kT/C) | 247.2 uV rms | 300 | fast | noise | extracted core | met |
+| noise_g8_fast_low_supply | 278.8 uV rms | 300 | fast, 1.62 V | noise | extracted core | met |
+| offset_g8, mean and 3 sigma, 24 samples | 1.76 mV | 2 mV | fast | offset | extracted core | met |
+| gain_cds_g1 to g8, against the capacitor ratio | -0.30% | within 1% | slow | gain_cds | extracted core | met |
+| core_gain_g8, the drawn core alone | -0.19% | within 1% | slow | gain_cds (cds_core) | extracted | met |
+| gain_chain_g1 to g8, pixel to output | +1.09% | within 3% | tt | gain_chain | extracted core | met |
+| gain_chain_g8_slow_hot | +0.33% | within 3% | slow, 105 C | gain_chain | extracted core | met |
+| gain_ratio_sigma, gain 8 over gain 1, 24 samples | 0.036% | 0.3% | slow | gain_ratio | extracted core | met |
+| settling_g8, 4 us after rd_s closes | 0.0015 mV | 0.2 mV | slow | settling | extracted core | met |
+| settling_g8_fast_low_supply | 0.072 mV | 0.2 mV | fast, 1.62 V | settling | extracted core | met |
+| nonlinearity_g1 | 0.047% FS | 0.5% FS | tt | linearity | extracted core | met |
+| power | 219.2 uW | 400 uW | tt | power | extracted core | met |
+| pm_pixel, pm_transfer | 81.2, 71.6 deg | 60 deg | fast | stability | schematic | met |
+| pm_amplify, pm_reset | 88.7, 75.8 deg | 60 deg | fast | stability | extracted core | met |
+| pm_common_mode | 84.2 deg | 45 deg | slow | stability | extracted core | met |
+| startup_cm | 18.3 mV | 50 mV | slow | startup | extracted core | met |
+| startup_cm_slow_hot | -62.3 mV | 50 mV | slow, 105 C | startup | extracted core | missed, pending |
+| follower_a0_pixel, follower_a0_transfer | 63.2, 63.3 dB | 56 dB | fast, slow | follower | schematic | met |
+| follower A0 at the hot crossings | 57.6 dB | 56 dB | fast, 1.62 V | follower | schematic | met |
+| follower_headroom_pixel, _transfer (1.25 V in) | 61.5, 61.2 dB | 56 dB | slow | follower | schematic | met |
+| ota_a0 over 0.532 to 1.168 V | 72.9 dB (71.1 dB at fast, 1.62 V) | 70 dB | slow | ota | schematic | met |
+| ota_tail_margin | 73.0 mV | 50 mV | slow | ota | schematic | met |
+| noise_g8_stretch | 247.2 uV rms | 200 | fast | noise | extracted core | missed (stretch) |
+| psrr_stretch, at 100 kHz | 59.6 dB | 50 dB | fast | psrr | extracted core | met (stretch) |
+| model_agreement, logic_*, flow_* | | | | | | not built, pending |
 
-The block rows that the design review asked for (switch resistance at slow, hold droop at fast, xin
-capacitance, follower and OTA figures) are met except the follower gain; `signoff run` prints them all. What is
-not met or not built is listed, with its reason, in `signoff/pending`, which `make check` prints.
+The drawn core passes its own configuration: zero DRC errors in KLayout and in Magic, an LVS match, and the
+planted layout fault caught by LVS (SIGNOFF PASS). The block rows that the design review asked for (switch
+resistance at slow, hold droop at fast, xin capacitance, follower settling and input capacitance, phase-driver
+edges, OTA unity-gain frequency) are all met; `signoff run` prints them. What is not met or not built is listed,
+with its reason, in `signoff/pending`, which `make check` prints.
+
+![layout of the CDS-gain core](doc/cds_core_layout.png)
 
 ## Sign-off
 
@@ -113,19 +133,26 @@ The machine must have ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout
 
 ## Run time
 
-Seconds of each bench in the full sign-off run above, summed over its runs, one ngspice thread a run on an 8-core
-machine running up to eight at once (so a little above CPU time). The whole run took 6 min 18 s of wall time and
-47 CPU minutes, planted fault included; on two cores it would take about 25 minutes.
+Seconds of each bench in the `.ci/run` of the results above, summed over its runs, taken from the times of each
+run's files. Each run is one ngspice thread; signoff ran up to eight at once on an 8-core machine, which was also
+running `make crossings` on three more threads, so the figures are above CPU time. The whole `.ci/run` took 39
+minutes of wall time, and the benches 250 minutes together, so on two cores it would take well over two hours. The
+mismatch benches run four times slower than on the first cut's schematic core, and they are the first place to look
+for CI time.
 
 | Bench | Runs | Seconds a run | Seconds |
 |---|---|---|---|
-| offset (24 samples at 3 corners) | 72 | 12 | 882 |
-| gain_ratio (24 samples at 3 corners) | 72 | 12 | 828 |
-| line (sequencer in d_cosim) | 3 | 125 | 376 |
-| frames (sequencer in d_cosim) | 1 | 263 | 263 |
-| gain_chain | 3 | 42 | 127 |
-| linearity | 3 | 33 | 99 |
-| noise | 3 | 25 | 74 |
-| gain_cds | 3 | 19 | 56 |
-| follower, psrr, startup, stability, settling | 15 | 10 | 128 |
-| power, driver, ota, xin, hold, tgate | 12 | under 9 | 28 |
+| gain_ratio (24 samples at 3 corners) | 72 | 54 | 3860 |
+| offset (24 samples at 3 corners) | 72 | 45 | 3268 |
+| line (sequencer in d_cosim, 3 corners and 2 crossing rows) | 5 | 585 | 2925 |
+| frames (sequencer in d_cosim) | 1 | 1112 | 1112 |
+| noise | 4 | 225 | 898 |
+| follower | 5 | 171 | 855 |
+| gain_chain | 4 | 126 | 505 |
+| linearity | 3 | 143 | 429 |
+| stability | 3 | 133 | 398 |
+| settling, gain_cds, psrr, startup, power | 15 | 48 | 714 |
+| ota, xin, driver, hold, tgate | 13 | under 3 | 31 |
+
+The drawn core's own configuration (DRC, LVS, extraction, core_gain_g8 at three corners and the layout fault) adds
+about three minutes.

@@ -1,6 +1,6 @@
 # Corners and crossings
 
-Made by `make crossings` (commit c649404-dirty). Each bench below ran once at the three sign-off corners and at
+Made by `make crossings` (commit 12cc700, values rendered again with the reasons of the misses). Each bench below ran once at the three sign-off corners and at
 the five crossings that the specification's ranges allow, on the schematic, with the drawn core extracted
 where it has a layout. Mismatch rows (offset_g8, gain_ratio_sigma) and the whole-channel frames bench are
 not part of this run. A row with a crossing setting of its own (`at`) is signed off by `signoff run` and
@@ -21,27 +21,27 @@ Benches: `follower`, `tgate`, `hold`, `xin`, `driver`, `ota`, `gain_cds`, `settl
 
 | Row | Limit | Unit | tt | slow | fast | slow_hot | fast_low_supply | fast_cold | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| channel_corners | within 3 | % | 0.5544 | 1.024 | 1.237 | 0.9176 | -2.738 | 0.9781 | -0.1657 | 1.805 |
-| noise_g8 | at most 300 | uV rms | 211.3 | 170.3 | 247.3 | 228.3 | 278.9 | 185.6 | 193.6 | 217 |
-| gain_cds_g1 | within 1 | % | -0.1061 | -0.1209 | 0.1079 | -0.07097 | -0.09742 | -0.1697 | -0.1054 | 0.05587 |
-| gain_cds_g2 | within 1 | % | -0.0559 | -0.1149 | -0.01712 | -0.05934 | -0.04974 | -0.08438 | -0.09422 | -0.03895 |
-| gain_cds_g4 | within 1 | % | -0.1407 | -0.1895 | -0.1249 | -0.1361 | -0.1476 | -0.1787 | -0.1913 | -0.1234 |
-| gain_cds_g8 | within 1 | % | -0.09192 | -0.145 | -0.06385 | -0.07492 | -0.09087 | -0.1288 | -0.1273 | -0.07647 |
-| gain_chain_g1 | within 3 | % | 1.198 | 0.9774 | 1.21 | 0.8105 | 0.4761 | 0.7047 | 0.8953 | 1.36 |
-| gain_chain_g2 | within 3 | % | 0.9861 | 0.6826 | 0.7952 | 0.6533 | 0.3677 | 0.5003 | 0.4503 | 1.081 |
-| gain_chain_g4 | within 3 | % | 0.5327 | 0.2395 | 0.3365 | 0.3302 | -0.09366 | 0.5749 | -0.246 | 0.9095 |
-| gain_chain_g8 | within 3 | % | 0.2876 | 0.04293 | 0.6869 | 0.4116 | -0.1089 | 0.6562 | -0.4367 | 0.9295 |
-| settling_g8 | within 0.2 | mV | 0.0016 | 0 | 0.0018 | 0.0011 | 0.1468 | -0.0004 | -0.0001 | 0.0013 |
-| nonlinearity_g1 | at most 0.5 | % FS | 0.05176 | 0.04659 | 0.02741 | 0.04526 | 0.08265 | 0.01506 | 0.07445 | 0.01939 |
-| power | at most 400 | uW | 218.9 | 195 | 247.2 | 193.9 | 199.3 | 246.6 | 194.7 | 247.5 |
+| channel_corners | within 3 | % | 0.4749 | 1.023 | 0.8592 | 0.6799 | -2.711 | 0.9783 | -0.2239 | 1.457 |
+| noise_g8 | at most 300 | uV rms | 211.2 | 170.2 | 247.2 | 228.2 | 278.8 | 185.4 | 193.4 | 216.9 |
+| gain_cds_g1 | within 1 | % | -0.192 | -0.206 | -0.09354 | -0.1667 | -0.194 | -0.291 | -0.2327 | -0.0988 |
+| gain_cds_g2 | within 1 | % | -0.1908 | -0.2254 | -0.1639 | -0.1692 | -0.1911 | -0.2179 | -0.2348 | -0.1551 |
+| gain_cds_g4 | within 1 | % | -0.2683 | -0.2964 | -0.2552 | -0.2377 | -0.2819 | -0.315 | -0.3277 | -0.2296 |
+| gain_cds_g8 | within 1 | % | -0.1613 | -0.2065 | -0.1589 | -0.1448 | -0.1756 | -0.2066 | -0.2283 | -0.1462 |
+| gain_chain_g1 | within 3 | % | 1.094 | 0.8861 | 0.9882 | 0.7293 | 0.3723 | 0.6206 | 0.7562 | 1.193 |
+| gain_chain_g2 | within 3 | % | 0.8361 | 0.5612 | 0.6562 | 0.5513 | 0.2223 | 0.3687 | 0.3088 | 0.9615 |
+| gain_chain_g4 | within 3 | % | 0.3969 | 0.1262 | 0.1953 | 0.2303 | -0.2405 | 0.4253 | -0.3739 | 0.8013 |
+| gain_chain_g8 | within 3 | % | 0.2419 | -0.01438 | 0.5867 | 0.3298 | -0.1976 | 0.5412 | -0.5265 | 0.8599 |
+| settling_g8 | within 0.2 | mV | 0.0002 | 0.0015 | -0.001 | 0.0043 | 0.0715 | -0.0016 | 0.0003 | -0.0009 |
+| nonlinearity_g1 | at most 0.5 | % FS | 0.04715 | 0.04572 | 0.03105 | 0.04352 | 0.0794 | 0.0124 | 0.07196 | 0.02159 |
+| power | at most 400 | uW | 219.2 | 195.3 | 247.3 | 194 | 199.5 | 247.2 | 195 | 247.5 |
 | pm_pixel | at least 60 | deg | 83.26 | 85.19 | 81.21 | 83.54 | 81.29 | 83.28 | 84.32 | 82.64 |
 | pm_transfer | at least 60 | deg | 74.75 | 78.34 | 71.55 | 75.72 | 71.79 | 74.42 | 76.61 | 73.89 |
-| pm_amplify | at least 60 | deg | 89.78 | 104.8 | 88.52 | 93.09 | 89.7 | 88.82 | 102.9 | 89.03 |
-| pm_reset | at least 60 | deg | 77.91 | 77.93 | 75.63 | 78.95 | 75.36 | 77.44 | 73.25 | 78.44 |
-| pm_common_mode | at least 45 | deg | 89.87 | 88.32 | 89.67 | 89.58 | 89.75 | 89.75 | 86.6 | 89.87 |
-| startup_cm | within 50 | mV | 59.61 MISSED | 73.37 MISSED | 50.42 MISSED | -59.02 MISSED | 47.94 | 80.66 MISSED | 90.71 MISSED | 36.3 |
-| noise_g8_stretch | at most 200 | uV rms | 211.3 stretch, missed | 170.3 | 247.3 stretch, missed | 228.3 stretch, missed | 278.9 stretch, missed | 185.6 | 193.6 | 217 stretch, missed |
-| psrr_stretch | at least 50 | dB | 61.81 | 63.36 | 60.42 | 56.96 | 57.87 | 62.29 | 63.49 | 61.29 |
+| pm_amplify | at least 60 | deg | 89.94 | 106.2 | 88.65 | 93.61 | 89.88 | 88.93 | 104.3 | 89.14 |
+| pm_reset | at least 60 | deg | 78 | 78.22 | 75.75 | 79.04 | 75.47 | 77.54 | 73.59 | 78.53 |
+| pm_common_mode | at least 45 | deg | 89.07 | 84.18 | 89 | 87.99 | 88.81 | 88.99 | 81.49 | 89.37 |
+| startup_cm | within 50 | mV | 7.655 | 18.26 | -0.4196 | -62.34 MISSED | -0.8314 | 18.44 | 21.23 | -2.411 |
+| noise_g8_stretch | at most 200 | uV rms | 211.2 stretch, missed | 170.2 | 247.2 stretch, missed | 228.2 stretch, missed | 278.8 stretch, missed | 185.4 | 193.4 | 216.9 stretch, missed |
+| psrr_stretch | at least 50 | dB | 60.57 | 62.79 | 59.57 | 57.11 | 57.76 | 60.69 | 62.83 | 60.26 |
 | follower_a0_pixel | at least 56 | dB | 64.47 | 63.27 | 63.19 | 59.74 | 58.62 | 65.12 | 61.97 | 64.24 |
 | follower_a0_transfer | at least 56 | dB | 64.6 | 63.32 | 63.34 | 58.72 | 57.59 | 65.77 | 62.21 | 64.47 |
 | follower_headroom_pixel | at least 56 | dB | 64.2 | 61.46 | 63.47 | 55.58 MISSED | 54.53 MISSED | 65.1 | 60.89 | 64.7 |
@@ -54,23 +54,18 @@ Benches: `follower`, `tgate`, `hold`, `xin`, `driver`, `ota`, `gain_cds`, `settl
 | hold_droop | at most 0.2 | mV | 0.0165 | 0.0145 | 0.0185 | 0.0148 | 0.1302 | 0.0184 | 0.0182 | 0.0147 |
 | xin_capacitance | at most 5 | fF | 4.088 | 4.416 | 3.659 | 4.165 | 3.387 | 4.051 | 4.397 | 3.695 |
 | driver_edges | at most 2 | ns | 0.2918 | 0.3859 | 0.3327 | 0.4211 | 0.4283 | 0.2501 | 0.3859 | 0.3327 |
-| ota_a0 | at least 70 | dB | 75.39 | 72.85 | 75.67 | 71.58 | 71.05 | 74.08 | 72.85 | 75.67 |
-| ota_ugf | at least 5 | MHz | 13.12 | 20.34 | 12.16 | 11.33 | 12.35 | 15.76 | 25.26 | 10.66 |
+| ota_a0 | at least 70 | dB | 75.39 | 72.85 | 75.67 | 71.58 | 71.05 | 74.08 | 72.85 | 75.68 |
+| ota_ugf | at least 5 | MHz | 12.63 | 20.37 | 11.58 | 11.38 | 11.91 | 15.01 | 25.3 | 10.11 |
 
 ## Gain spread
 
-The channel and gain_chain rows read -2.74% to +1.80% over every corner and crossing above (limit within 2%).
+The channel and gain_chain rows read -2.71% to +1.46% over every corner and crossing above (limit within 2%).
 
 ## Missed
 
-- startup_cm at tt: 59.61
-- startup_cm at slow: 73.37
-- startup_cm at fast: 50.42
-- startup_cm at slow_hot: -59.02
-- startup_cm at fast_cold: 80.66
-- startup_cm at slow_passives_low: 90.71
-- follower_headroom_pixel at slow_hot: 55.58
-- follower_headroom_pixel at fast_low_supply: 54.53
-- follower_headroom_transfer at slow_hot: 54.1
-- follower_headroom_transfer at fast_low_supply: 52.94
-- gain spread at all: -2.74 to +1.80%
+- startup_cm at slow_hot: -62.34 (the bench runs the phases through the 2 us supply ramp; hot, line 1's pixel is not reset before the ramp ends, drifts by leakage, and its conversion clips at -1.58 V, which drags the common mode while it is held; kept as the row startup_cm_slow_hot and listed in signoff/pending)
+- follower_headroom_pixel at slow_hot: 55.58 (the row holds the headroom case where it is tightest, ss, 1.62 V, -40 C; hot, the gain with 1.25 V in (the reset kick, above the 0.8 to 1.2 V range of the gain rows) falls to 53 to 56 dB)
+- follower_headroom_pixel at fast_low_supply: 54.53 (the row holds the headroom case where it is tightest, ss, 1.62 V, -40 C; hot, the gain with 1.25 V in (the reset kick, above the 0.8 to 1.2 V range of the gain rows) falls to 53 to 56 dB)
+- follower_headroom_transfer at slow_hot: 54.1 (as for the pixel follower)
+- follower_headroom_transfer at fast_low_supply: 52.94 (as for the pixel follower)
+- gain spread at all: -2.71 to +1.46% (the 10 mV line after a full-scale line at ff, 1.62 V, 105 C: F2's copy onto Cr starts from the previous line's level and keeps about 0.15 mV after its 0.75 us; the row itself (3%) is met)

@@ -132,6 +132,14 @@ gain rows, which are now met at every corner and crossing):
   keeps the nbias density of the followers, so its own Vdsat did not move.
 - **Long PMOS cascodes cost phase margin.** L = 3 cascodes took pm_reset from 77 to 56 degrees at fast, so they
   stay at L = 2.
+- **Common-mode start-up on the extracted core.** The cmfb node of the drawn core carries about 80 fF of wiring
+  and the sink gates, so each refresh takes a smaller share of the common-mode error, and startup_cm read 42 mV
+  at slow and 50.5 mV with the passives low. The refresh capacitors went from 300 to 600 fF (17 um), which brings
+  them to 18 and 21 mV. At ss, 1.62 V, 105 C the row still reads -62 mV: the bench runs the phases through the
+  2 us supply ramp, the first reset sample is taken before the supply is up, and line 1's conversion clips at
+  -1.58 V differential, which drags the common mode while that output is held. The CMFB itself has started
+  (line 3 reads -9 mV), and the schematic core reads the same. The case is kept as the row
+  startup_cm_slow_hot and listed in signoff/pending.
 - **Slow common-mode start-up with long devices.** L = 4 sources with L = 3 sinks left 413 mV of common-mode error
   after the first line and 45.7 mV after the second, because the refresh charges larger gates on pbias and cmfb.
   L = 3 sources with L = 2 sinks read 9.7 mV at fast in `startup`.
@@ -169,6 +177,12 @@ gain rows, which are now met at every corner and crossing):
   side, and the channel tracks are symmetric with empty neighbours. core_gain_g8 reads -0.08 to -0.18%.
 - **Links over the dummy ring.** Summing-node links over the dummy rows added about 50 fF to vss on each node. They
   were replaced by two drops joined in the routing channel.
+- **Common mode kicked when rd opens.** On the extracted core the output common mode stepped up about 27 mV at tt
+  each time rd opened, which took startup_cm to 50 to 91 mV at every corner in the first crossings run; the
+  schematic showed no step. The rd enable trunk ran beside pbias (16.6 fF) and the CMFB refresh plates (6.3 fF
+  each). Runs of the extracted netlist with those couplings deleted showed about 20 mV from pbias and 10 mV from
+  the plates. The script now packs every switch enable and phase input in a group of tracks of its own, two empty
+  tracks above the analog trunks, and the step is gone (-0.6 mV).
 - **Output wiring.** outn picked up 55 fF from the rd enable trunks. The outputs now take the top tracks of the
   channel. Each output still carries about 320 fF of wiring, mostly to vss.
 
