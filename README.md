@@ -68,6 +68,10 @@ in [doc/crossings.md](doc/crossings.md), made by `make crossings` on the same co
 | psrr_stretch, at 100 kHz | 59.6 dB | 50 dB | fast | psrr | extracted core | met (stretch) |
 | model_agreement, logic_*, flow_* | | | | | | not built, pending |
 
+Over the corners and crossings of doc/crossings.md the channel and gain_chain rows read -2.71% to +1.46%, which
+misses the 2% spread that the gain budget allows itself by the 10 mV line after a full-scale line at ff, 1.62 V,
+105 C. That case and startup_cm_slow_hot are explained in doc/design_notes.md and listed in `signoff/pending`.
+
 The drawn core passes its own configuration: zero DRC errors in KLayout and in Magic, an LVS match, and the
 planted layout fault caught by LVS (SIGNOFF PASS). The block rows that the design review asked for (switch
 resistance at slow, hold droop at fast, xin capacitance, follower settling and input capacitance, phase-driver
@@ -133,26 +137,25 @@ The machine must have ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout
 
 ## Run time
 
-Seconds of each bench in the `.ci/run` of the results above, summed over its runs, taken from the times of each
-run's files. Each run is one ngspice thread; signoff ran up to eight at once on an 8-core machine, which was also
-running `make crossings` on three more threads, so the figures are above CPU time. The whole `.ci/run` took 39
-minutes of wall time, and the benches 250 minutes together, so on two cores it would take well over two hours. The
-mismatch benches run four times slower than on the first cut's schematic core, and they are the first place to look
-for CI time.
+Seconds of each bench in the `.ci/run` of commit b876b4a on a clean clone, which changed only documents after the
+run of the results above and gave the same figures. Times are taken from each run's files and summed over its runs,
+one ngspice thread a run, up to eight at once on an otherwise idle 8-core machine. The whole `.ci/run` took 23.5
+minutes of wall time, and the benches 148 minutes together, so on two cores it would take about 80 minutes. The
+mismatch benches run two to three times slower than on the first cut's schematic core.
 
 | Bench | Runs | Seconds a run | Seconds |
 |---|---|---|---|
-| gain_ratio (24 samples at 3 corners) | 72 | 54 | 3860 |
-| offset (24 samples at 3 corners) | 72 | 45 | 3268 |
-| line (sequencer in d_cosim, 3 corners and 2 crossing rows) | 5 | 585 | 2925 |
-| frames (sequencer in d_cosim) | 1 | 1112 | 1112 |
-| noise | 4 | 225 | 898 |
-| follower | 5 | 171 | 855 |
-| gain_chain | 4 | 126 | 505 |
-| linearity | 3 | 143 | 429 |
-| stability | 3 | 133 | 398 |
-| settling, gain_cds, psrr, startup, power | 15 | 48 | 714 |
-| ota, xin, driver, hold, tgate | 13 | under 3 | 31 |
+| gain_ratio (24 samples at 3 corners) | 72 | 32 | 2331 |
+| offset (24 samples at 3 corners) | 72 | 27 | 1935 |
+| line (sequencer in d_cosim, 3 corners and 2 crossing rows) | 5 | 321 | 1603 |
+| frames (sequencer in d_cosim) | 1 | 608 | 608 |
+| follower | 5 | 116 | 581 |
+| noise | 4 | 113 | 453 |
+| gain_chain | 4 | 104 | 415 |
+| stability | 3 | 86 | 259 |
+| linearity | 3 | 76 | 228 |
+| gain_cds, settling, psrr, startup, power | 15 | 29 | 441 |
+| xin, ota, driver, hold, tgate | 13 | under 2 | 20 |
 
 The drawn core's own configuration (DRC, LVS, extraction, core_gain_g8 at three corners and the layout fault) adds
 about three minutes.
