@@ -27,12 +27,22 @@ xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(pix) v(xdut.f1out) v(xdut.xin) v(xdut.f2out)
 tran 5n 40u 0 20n uic
 meas tran outp_end find v(outp) at=39.95u
 meas tran outn_end find v(outn) at=39.95u
 let cm_error = ((outp_end + outn_end) / 2 - 0.85) * 1000
 echo "cm_error_mv = $&cm_error"
+
+* Each follower must have started: its output within a few millivolts of its input.
+meas tran pix_end find v(pix) at=39.95u
+meas tran f1_end find v(xdut.f1out) at=39.95u
+meas tran xin_end find v(xdut.xin) at=39.95u
+meas tran f2_end find v(xdut.f2out) at=39.95u
+let f1_error = (f1_end - pix_end) * 1000
+let f2_error = (f2_end - xin_end) * 1000
+echo "pixel_follower_error_mv = $&f1_error"
+echo "transfer_follower_error_mv = $&f2_error"
 .endc
 
 .end

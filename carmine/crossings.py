@@ -24,15 +24,13 @@ CROSSINGS = (
 )
 # Reasons for the misses that the last run showed, printed beside them
 REASONS = {
-    "startup_cm": "the bench runs the phases through the 2 us supply ramp; hot, line 1's pixel is not reset before "
-                  "the ramp ends, drifts by leakage, and its conversion clips at -1.58 V, which drags the common mode "
-                  "while it is held; kept as the row startup_cm_slow_hot and listed in signoff/pending",
+    "startup_cm": "the bench runs the phases through the 2 us supply ramp, so line 1's pixel is reset at 0.6 V and "
+                  "its conversion clips, and at 1.62 V the clipped outputs sit about a rail's middle, 0.79 V; kept as "
+                  "the row startup_cm_slow_hot, unmet after three recorded attempts",
     "follower_headroom_pixel": "the row holds the headroom case where it is tightest, ss, 1.62 V, -40 C; hot, the gain "
                                "with 1.25 V in (the reset kick, above the 0.8 to 1.2 V range of the gain rows) falls "
                                "to 53 to 56 dB",
     "follower_headroom_transfer": "as for the pixel follower",
-    "gain spread": "the 10 mV line after a full-scale line at ff, 1.62 V, 105 C: F2's copy onto Cr starts from the "
-                   "previous line's level and keeps about 0.15 mV after its 0.75 us; the row itself (3%) is met",
 }
 GAIN_ROWS = ("channel_corners", "gain_chain_g1", "gain_chain_g2", "gain_chain_g4", "gain_chain_g8")
 GAIN_SPREAD_PCT = 2.0

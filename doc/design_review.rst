@@ -244,3 +244,52 @@ three cases at the end of the table (C1 to C3), which overlap R20 to R22.
      - breaks the function for the user
      - As R20.
      - as R20
+
+Third round
+-----------
+
+The crossings run of the drawn core and a start-up run that printed every
+follower's state gave three more cases. The timing of pre changed with the
+second, and the table below holds what that change was checked against.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After a supply ramp at ss, 1.62 V, -40 C both followers stay without
+       current, because their cascode gates take current from their own
+       mirror. startup_cm still passes, since Cr and Cs hold the same wrong
+       level.
+     - breaks the function after power-up
+     - A small sink on each follower's mirror diode, on the tail-gate bias
+       (MSK), keeps the mirror and the cascode-gate feed conducting.
+     - startup_pixel_follower and startup_transfer_follower at every
+       corner
+   * - S2
+     - A 10 mV line after a full-scale one reads -2.71% at ff, 1.62 V, 105 C:
+       Cb leaks through the off lvt pfet of rd_b to xin, which sits at the
+       previous line's signal, and pre opens before F2 has settled from that
+       signal, so xin floats with a charge that depends on it.
+     - breaks the 2% gain spread
+     - Read switches on xin with a pfet of L = 0.5; pre lasts two clocks
+       before the reset copy, from 14.05 us, one clock after rd_s opens.
+       Widening the pre before ph1 as well was tried and dropped, because it
+       then rose with the falling edge of samp.
+     - channel_fast_low_supply, whose 10 mV line follows a full-scale one,
+       and the crossings table
+   * - S3
+     - When the line phases run through the supply ramp, line 1's pixel is
+       reset at 0.6 V and its conversion clips, so at 1.62 V the output common
+       mode at the end of line 2 is the middle of the rails, -62 mV from vcm
+       at ss, 105 C.
+     - out of reach in the circuit
+     - A CMFB cannot set a clipped side; both circuits that hold it cost the
+       OTA gain row. The sequencer must stay in reset until the supply and
+       vrst are up, which a run with delayed phases shows reading -18 mV.
+     - startup_cm_slow_hot, listed unmet with three recorded attempts

@@ -37,7 +37,9 @@ module carmine_sequencer (
     logic in_rd_r, in_rd_s, in_rd, in_ph1e, in_ph1, in_ph2;
     in_rst  = tick < 20;
     in_samp = (tick >= 22 && tick < 40) || (tick >= 302 && tick < 320);
-    in_pre  = tick == 41 || tick == 81 || tick == 282 || tick == 322;
+    // pre is two clocks before the reset copy, because the transfer follower arrives
+    // there from the previous line's signal and must settle before xin floats.
+    in_pre  = tick == 41 || tick == 81 || tick == 281 || tick == 282 || tick == 322;
     in_rd_b = (tick >= 284 && tick < 300) || (tick >= 324 && tick < 340);
     in_wr_r = tick >= 284 && tick < 299;
     in_wr_s = tick >= 324 && tick < 339;

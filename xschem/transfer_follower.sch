@@ -135,3 +135,10 @@ C {devices/capa.sym} 810 -90 0 0 {name=C1 m=1 value=5f}
 C {devices/lab_pin.sym} 810 -60 0 1 {name=l134 lab=vss}
 T {estimated wire load} 830 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 810 -120 0 1 {name=l136 lab=out}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -300 0 0 {name=MSK L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 -330 0 1 {name=l200 lab=dio}
+C {devices/lab_pin.sym} 940 -300 0 0 {name=l201 lab=tail_gate}
+C {devices/lab_pin.sym} 980 -300 0 1 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 980 -270 0 1 {name=l203 lab=vss}
+T {start-up: about 0.2 uA from the mirror diode, so MPB conducts after a supply ramp;
+it costs a fixed offset of about 0.5 mV against 12.5 uA a side} 1010 -320 0 0 0.2 0.2 {}

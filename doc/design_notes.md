@@ -56,6 +56,18 @@ gain rows, which are now met at every corner and crossing):
 - **No level shift.** A source-follower level shift between the diode drain and the mirror gates closes a local
   two-pole loop through a 20 fF node, and the wide short mirror diode leaves 0.16 V (F2) and 0.24 V (F1) beyond
   the 50 mV of the headroom condition at ss, 1.62 V, -40 C with 1.25 V in, so none is used.
+- **No start-up from a supply ramp.** `cg` takes its current from MPB, whose gate is the mirror gate, so a
+  follower with no current keeps `cg` at its tail and its cascodes off. After the ramp in `startup` at slow both
+  followers sat in that state for the whole run: F1 read 0.06 V with pix at 1.2 V at the end of line 2, and `cg`
+  0.22 V. startup_cm still passed there, because Cr and Cs held the same wrong level. Hot, leakage starts them
+  within a line. A first fix mirrored a little of the MPD branch into `cg` from R3's foot, but `cg` rises above that
+  node at the top of the input range, so the device ran backwards: `psrr` fell from 62.8 to 48.8 dB at slow and the
+  channel rows moved by up to -1.2% hot. Now MSK, a W = 0.42, L = 10 nfet on the tail-gate bias, sinks about 0.2 uA
+  from the mirror diode, so M3 and MPB conduct whatever the loop does. The output side gets the same current through
+  M4, which the loop balances with a fixed offset of about 1 mV (F1) and 0.5 mV (F2). (W = 0.42, L = 20 stops
+  ngspice at ss with a model warning.) `startup` prints each follower's output against its input at the end of
+  line 2, held by the rows startup_pixel_follower and startup_transfer_follower; a scratch run with MSK read -8.3
+  and -8.8 mV at slow against 20 mV, and `psrr` read 62.6 dB there.
 
 ## Switches
 
@@ -66,6 +78,11 @@ gain rows, which are now met at every corner and crossing):
 - **Injection on the hold capacitors.** A plain transmission gate writing 1 pF changed the gain by 0.73 to 0.84%
   per write at tt and fast. A dummy pfet on the capacitor side of `tgate_hold`, gated by en, absorbs the channel
   charge of the main pfet and brings this within 0.16% per write at every corner.
+- **Leaky read switches on xin.** At ff, 1.62 V, 105 C the lvt pfet of `tgate_min` at L = 0.35 passes about 7 pA
+  with 0.17 V across it when off, against 0.2 pA at L = 0.5 (an operating-point run of the device alone). Cb
+  held its reset sample through rd_b while xin sat at the previous line's signal, so Cb lost 90 uV more after a
+  full-scale line than after a dark one. The pfet is now L = 0.5; it only ever charges xin, so its resistance
+  does not matter.
 - **Phase driver oversized.** Its first edges were 0.14 ns, which only raised injection. It was cut to W = 1 and
   0.5 um devices, which still switch in under 0.45 ns at every corner (`driver`).
 ## Chain gain
@@ -83,10 +100,17 @@ gain rows, which are now met at every corner and crossing):
 - **Dark pixel step when hot.** At 105 C leakage moves the dark pixel by 0.4 to 0.5 mV over the interval, which
   `line` and `frames` divided into as though it were zero: a 10 mV step read 5% low for that alone. Each gain is now
   taken between the dark line and the lit one, step against step.
-- **Small step after a full-scale line.** At ff, 1.62 V, 105 C a 10 mV line that follows a full-scale one reads
-  1.6 mV lower at the output than the same line after a dark one. A trace of the levels puts it in F2's copy onto Cr,
-  which starts from the previous full-scale level on F2's output and has 0.75 us to settle. It is kept as a case in
-  `line`, whose 10 mV line follows the full-scale one.
+- **Small step after a full-scale line.** At ff, 1.62 V, 105 C a 10 mV line that follows a full-scale one read
+  -2.71% in `line`, against -0.96% for the same line after a dark one: 0.17 mV more was lost at the reset copy onto
+  Cr. A trace of six lines split it in two. Cb leaked 90 uV through rd_b to xin, which sat 0.17 V lower at the
+  previous line's signal (see the read switches above). The other 84 uV came from pre: it lasted one clock, and
+  F2, arriving from the previous line's signal, still had its tail 1 mV away from where the same copy after a dark
+  line had it when xin was left to float. Through the bootstrapped gate of F2's pair, xin then drifts by some 50 mV in the 50 ns before rd_b closes,
+  and the part of that charge that depends on F2's state was shared into Cb. pre now lasts two clocks before the
+  reset copy (14.05 to 14.15 us), one clock after rd_s opens. With both changes the same trace read -0.69% after
+  the full-scale line, -1.00% after a dark one and -0.47% for the full-scale line itself. pre was first also widened before ph1, where it then rose with the
+  falling edge of samp and moved the reset sample on Cb by 0.1 mV through vrst, so that one keeps its clock gap.
+  `line` keeps its 10 mV line after the full-scale one.
 - **First conversion after the operating point.** `gain_cds` read -196% and then -1.7% at gain 1 because its
   first line started from the operating point, where the switched-capacitor CMFB holds no charge and needs two
   refreshes. Every bench now discards its first line or two, as the channel itself does after reset (the first
@@ -135,11 +159,24 @@ gain rows, which are now met at every corner and crossing):
 - **Common-mode start-up on the extracted core.** The cmfb node of the drawn core carries about 80 fF of wiring
   and the sink gates, so each refresh takes a smaller share of the common-mode error, and startup_cm read 42 mV
   at slow and 50.5 mV with the passives low. The refresh capacitors went from 300 to 600 fF (17 um), which brings
-  them to 18 and 21 mV. At ss, 1.62 V, 105 C the row still reads -62 mV: the bench runs the phases through the
-  2 us supply ramp, the first reset sample is taken before the supply is up, and line 1's conversion clips at
-  -1.58 V differential, which drags the common mode while that output is held. The CMFB itself has started
-  (line 3 reads -9 mV), and the schematic core reads the same. The case is kept as the row
-  startup_cm_slow_hot and listed in signoff/pending.
+  them to 18 and 21 mV.
+- **Overloaded first line at ss, 1.62 V, 105 C.** startup_cm_slow_hot reads -62.3 mV against 50 mV. `startup`
+  runs the line phases through the 2 us supply ramp, so rst opens when vrst has reached 0.6 V and line 1's pixel
+  is reset there. F1 is off at that level when Cb takes the reset sample, and leakage then lifts pix to 0.70 V,
+  where F1 follows it. Line 1's conversion in line 2 is far past full scale, and the stage clips with outp at vss
+  and outn at 1.575 V. The common mode is then the middle of the output rails, 0.788 V, because the side whose
+  PMOS cascode is cut off carries no current that any CMFB can set. Three recorded attempts, each run with
+  `startup` at that crossing:
+  1. CMFB refresh capacitors from 300 to 600 fF: -62.3 mV on the extracted core (the entry above).
+  2. OTA sources from 30 to 50 uA (MP1 and MP2 at W = 480), above the 40 uA tail, so the clipped side keeps a
+     current for the CMFB to set: +7.7 mV, but ota_a0 falls to 48.9 dB, because the sinks carry three times
+     their current (schematic core).
+  3. An nfet from vdd to each output with its gate on ncas, which holds the clipped output near 0.14 V: -3.5 mV,
+     but the clamps conduct at the bottom of the output range and ota_a0 falls to 62.2 dB (schematic core).
+  Holding the common mode through an overload costs the OTA the gain that its locked 70 dB row needs, so the row
+  stays unmet with its best figure. With the phases started 1 us after the ramp, as a sequencer held in reset
+  until the supply is up would start them, the same crossing reads -18.2 mV and line 2 holds a valid dark level
+  (a scratch run of `startup` with the phase sources delayed by 3 us). The datasheet must state that condition.
 - **Slow common-mode start-up with long devices.** L = 4 sources with L = 3 sinks left 413 mV of common-mode error
   after the first line and 45.7 mV after the second, because the refresh charges larger gates on pbias and cmfb.
   L = 3 sources with L = 2 sinks read 9.7 mV at fast in `startup`.
@@ -220,6 +257,6 @@ gain rows, which are now met at every corner and crossing):
   in the valid window: it moves by -6.8 to -12.9 mV at gain 8 (tt), about 1.6 mV at the pixel. The matching rd
   switch on the minus bank line does not cancel this charge fully. The output is specified valid only until rd
   opens, so the column multiplexer must read inside the window; the cause is not yet traced.
-- **Supply rejection.** `psrr` reads 27 to 35 dB at 100 kHz against the 50 dB stretch row. The bench holds the
-  follower input at the reset level, so the ripple reaches the held output through F2 and the OTA while rd is
-  closed; neither has been designed for supply rejection yet.
+- **Supply rejection.** `psrr` read 27 to 35 dB at 100 kHz in the first cut. With the cascoded followers and the
+  present OTA it reads 56.9 to 62.7 dB over the corners and crossings of doc/crossings.md, over the 50 dB stretch
+  row, although neither block was sized for supply rejection and no run has split the ripple by path.
