@@ -1,6 +1,6 @@
 # Corners and crossings
 
-Made by `make crossings` (commit 5370b69-dirty). Each bench below ran once at the three sign-off corners and at
+Made by `make crossings` (commit ad44670). Each bench below ran once at the three sign-off corners and at
 the five crossings that the specification's ranges allow, on the schematic, with the drawn core extracted
 where it has a layout. Mismatch rows (offset_g8, gain_ratio_sigma) and the whole-channel frames bench are
 not part of this run. A row with a crossing setting of its own (`at`) is signed off by `signoff run` and
