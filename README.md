@@ -26,51 +26,55 @@ ph1, where that line is converted.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 12cc700 (`signoff run` on both
+Every figure below is from one run of `.ci/run` on a clean clone of commit 2d183d3 (`signoff run` on both
 configurations), worst over the tt, slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 105 C) corners unless the row
 names a corner or a crossing. The CDS-gain core (OTA, CMFB, both banks with Cf, the stage switches and their
 drivers) is simulated from its extracted layout (capacitance only) in every row that passes through it, marked
 "extracted core"; the followers, sampling capacitors, reset device and bias are schematics with junction areas and
 estimated wire loads. signoff's own table calls a row "schematic" whenever any of its cells is one. No figure is
 from the model, which is not built yet. The same rows at five more crossings of the specification's ranges are
-in [doc/crossings.md](doc/crossings.md), made by `make crossings` on the same commit.
+in [doc/crossings.md](doc/crossings.md), made by `make crossings` on commit ad44670, whose circuits are those of
+2d183d3.
 
 | Row | Figure | Limit | Corner | Bench | From | Status |
 |---|---|---|---|---|---|---|
-| channel_typical, line error at gain 8 (5 lines) | +0.18 to +0.46% | within 3% | tt | frames | extracted core | met |
-| channel_gain_change, the gain-1 line between gain-8 lines | -0.73% | within 3% | tt | frames | extracted core | met |
-| channel_corners, full scale and 10 mV lines | +0.21 to +1.02% | within 3% | slow | line | extracted core | met |
-| channel_slow_hot (ss, 1.62 V, 105 C) | +0.32 to +0.68% | within 3% | slow, 105 C | line | extracted core | met |
-| channel_fast_low_supply (ff, 1.62 V, 105 C) | -2.71% (10 mV line), -0.49% (full scale) | within 3% | fast, 1.62 V | line | extracted core | met |
-| noise_g8 (.noise estimate plus kT/C) | 247.2 uV rms | 300 | fast | noise | extracted core | met |
-| noise_g8_fast_low_supply | 278.8 uV rms | 300 | fast, 1.62 V | noise | extracted core | met |
-| offset_g8, mean and 3 sigma, 24 samples | 1.76 mV | 2 mV | fast | offset | extracted core | met |
+| channel_typical, line error at gain 8 (5 lines) | -0.03 to +0.33% | within 3% | tt | frames | extracted core | met |
+| channel_gain_change, the gain-1 line between gain-8 lines | -0.76% | within 3% | tt | frames | extracted core | met |
+| channel_corners, full scale and 10 mV lines | +0.03 to +0.94% | within 3% | fast | line | extracted core | met |
+| channel_slow_hot (ss, 1.62 V, 105 C) | +0.17 to +0.19% | within 3% | slow, 105 C | line | extracted core | met |
+| channel_fast_low_supply (ff, 1.62 V, 105 C) | -0.75% (10 mV line), -0.53% (full scale) | within 3% | fast, 1.62 V | line | extracted core | met |
+| noise_g8 (.noise estimate plus kT/C) | 249.6 uV rms | 300 | fast | noise | extracted core | met |
+| noise_g8_fast_low_supply | 281.2 uV rms | 300 | fast, 1.62 V | noise | extracted core | met |
+| offset_g8, mean and 3 sigma, 24 samples | 1.67 mV | 2 mV | fast | offset | extracted core | met |
 | gain_cds_g1 to g8, against the capacitor ratio | -0.30% | within 1% | slow | gain_cds | extracted core | met |
 | core_gain_g8, the drawn core alone | -0.19% | within 1% | slow | gain_cds (cds_core) | extracted | met |
-| gain_chain_g1 to g8, pixel to output | +1.09% | within 3% | tt | gain_chain | extracted core | met |
+| gain_chain_g1 to g8, pixel to output | +1.00% | within 3% | tt | gain_chain | extracted core | met |
 | gain_chain_g8_slow_hot | +0.33% | within 3% | slow, 105 C | gain_chain | extracted core | met |
 | gain_ratio_sigma, gain 8 over gain 1, 24 samples | 0.036% | 0.3% | slow | gain_ratio | extracted core | met |
-| settling_g8, 4 us after rd_s closes | 0.0015 mV | 0.2 mV | slow | settling | extracted core | met |
-| settling_g8_fast_low_supply | 0.072 mV | 0.2 mV | fast, 1.62 V | settling | extracted core | met |
-| nonlinearity_g1 | 0.047% FS | 0.5% FS | tt | linearity | extracted core | met |
-| power | 219.2 uW | 400 uW | tt | power | extracted core | met |
-| pm_pixel, pm_transfer | 81.2, 71.6 deg | 60 deg | fast | stability | schematic | met |
+| settling_g8, 4 us after rd_s closes | 0.0016 mV | 0.2 mV | slow | settling | extracted core | met |
+| settling_g8_fast_low_supply | 0.071 mV | 0.2 mV | fast, 1.62 V | settling | extracted core | met |
+| nonlinearity_g1 | 0.041% FS | 0.5% FS | tt | linearity | extracted core | met |
+| power | 220.0 uW | 400 uW | tt | power | extracted core | met |
+| pm_pixel, pm_transfer | 81.3, 71.6 deg | 60 deg | fast | stability | schematic | met |
 | pm_amplify, pm_reset | 88.7, 75.8 deg | 60 deg | fast | stability | extracted core | met |
 | pm_common_mode | 84.2 deg | 45 deg | slow | stability | extracted core | met |
-| startup_cm | 18.3 mV | 50 mV | slow | startup | extracted core | met |
-| startup_cm_slow_hot | -62.3 mV | 50 mV | slow, 105 C | startup | extracted core | missed, pending |
-| follower_a0_pixel, follower_a0_transfer | 63.2, 63.3 dB | 56 dB | fast, slow | follower | schematic | met |
-| follower A0 at the hot crossings | 57.6 dB | 56 dB | fast, 1.62 V | follower | schematic | met |
-| follower_headroom_pixel, _transfer (1.25 V in) | 61.5, 61.2 dB | 56 dB | slow | follower | schematic | met |
+| startup_cm | 17.6 mV | 50 mV | slow | startup | extracted core | met |
+| startup_pixel_follower, startup_transfer_follower | -8.3, -8.8 mV | within 20 mV | slow | startup | schematic | met |
+| startup_cm_slow_hot | -62.8 mV | 50 mV | slow, 105 C | startup | extracted core | missed, pending |
+| follower_a0_pixel, follower_a0_transfer | 63.1, 63.3 dB | 56 dB | fast, slow | follower | schematic | met |
+| follower A0 at the hot crossings | 57.4 dB | 56 dB | fast, 1.62 V | follower | schematic | met |
+| follower_headroom_pixel, _transfer (1.25 V in) | 61.3, 61.1 dB | 56 dB | slow | follower | schematic | met |
 | ota_a0 over 0.532 to 1.168 V | 72.9 dB (71.1 dB at fast, 1.62 V) | 70 dB | slow | ota | schematic | met |
 | ota_tail_margin | 73.0 mV | 50 mV | slow | ota | schematic | met |
-| noise_g8_stretch | 247.2 uV rms | 200 | fast | noise | extracted core | missed (stretch) |
-| psrr_stretch, at 100 kHz | 59.6 dB | 50 dB | fast | psrr | extracted core | met (stretch) |
+| noise_g8_stretch | 249.6 uV rms | 200 | fast | noise | extracted core | missed (stretch) |
+| psrr_stretch, at 100 kHz | 59.7 dB | 50 dB | fast | psrr | extracted core | met (stretch) |
 | model_agreement, logic_*, flow_* | | | | | | not built, pending |
 
-Over the corners and crossings of doc/crossings.md the channel and gain_chain rows read -2.71% to +1.46%, which
-misses the 2% spread that the gain budget allows itself by the 10 mV line after a full-scale line at ff, 1.62 V,
-105 C. That case and startup_cm_slow_hot are explained in doc/design_notes.md and listed in `signoff/pending`.
+Over the corners and crossings of doc/crossings.md the channel and gain_chain rows read -0.75% to +1.34%, inside
+the 2% spread that the gain budget allows itself. startup_cm_slow_hot stays unmet after three recorded attempts.
+Its bench runs the line phases through the supply ramp, so line 1's pixel is reset at 0.6 V and its conversion
+clips, and at 1.62 V a clipped output pair sits 62 mV below vcm, where no CMFB can move it. doc/design_notes.md
+gives the attempts; with the sequencer held in reset until the supply is up, the same crossing reads -18 mV.
 
 The drawn core passes its own configuration: zero DRC errors in KLayout and in Magic, an LVS match, and the
 planted layout fault caught by LVS (SIGNOFF PASS). The block rows that the design review asked for (switch
@@ -137,25 +141,24 @@ The machine must have ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout
 
 ## Run time
 
-Seconds of each bench in the `.ci/run` of commit b876b4a on a clean clone, which changed only documents after the
-run of the results above and gave the same figures. Times are taken from each run's files and summed over its runs,
-one ngspice thread a run, up to eight at once on an otherwise idle 8-core machine. The whole `.ci/run` took 23.5
-minutes of wall time, and the benches 148 minutes together, so on two cores it would take about 80 minutes. The
-mismatch benches run two to three times slower than on the first cut's schematic core.
+Seconds of each bench in the `.ci/run` of the results above, from each run's files (deck written to log closed)
+and summed over its runs, one ngspice thread a run, up to eight at once on an otherwise idle 8-core machine. The
+whole `.ci/run` took 20.6 minutes of wall time, and the benches 131 minutes together, so on two cores it would
+take about 70 minutes. The mismatch benches run two to three times slower than on the first cut's schematic core.
 
 | Bench | Runs | Seconds a run | Seconds |
 |---|---|---|---|
-| gain_ratio (24 samples at 3 corners) | 72 | 32 | 2331 |
-| offset (24 samples at 3 corners) | 72 | 27 | 1935 |
-| line (sequencer in d_cosim, 3 corners and 2 crossing rows) | 5 | 321 | 1603 |
-| frames (sequencer in d_cosim) | 1 | 608 | 608 |
-| follower | 5 | 116 | 581 |
-| noise | 4 | 113 | 453 |
-| gain_chain | 4 | 104 | 415 |
-| stability | 3 | 86 | 259 |
-| linearity | 3 | 76 | 228 |
-| gain_cds, settling, psrr, startup, power | 15 | 29 | 441 |
-| xin, ota, driver, hold, tgate | 13 | under 2 | 20 |
+| offset (24 samples at 3 corners) | 72 | 27 | 1941 |
+| gain_ratio (24 samples at 3 corners) | 72 | 25 | 1804 |
+| line (sequencer in d_cosim, 3 corners and 2 crossing rows) | 5 | 315 | 1577 |
+| frames (sequencer in d_cosim) | 1 | 609 | 609 |
+| follower | 5 | 93 | 466 |
+| noise | 4 | 103 | 411 |
+| gain_chain | 4 | 76 | 305 |
+| linearity | 3 | 64 | 191 |
+| stability | 3 | 58 | 174 |
+| gain_cds, settling, psrr, startup, power | 15 | 24 | 366 |
+| xin, ota, driver, hold, tgate | 13 | under 2 | 17 |
 
 The drawn core's own configuration (DRC, LVS, extraction, core_gain_g8 at three corners and the layout fault) adds
 about three minutes.

@@ -254,9 +254,10 @@ gain rows, which are now met at every corner and crossing):
 ## Open observations
 
 - **Held output after rd opens.** `frames` prints the differential output 0.15 us after rd opens against its value
-  in the valid window: it moves by -6.8 to -12.9 mV at gain 8 (tt), about 1.6 mV at the pixel. The matching rd
-  switch on the minus bank line does not cancel this charge fully. The output is specified valid only until rd
-  opens, so the column multiplexer must read inside the window; the cause is not yet traced.
+  in the valid window: it moves by -3.7 to -6.0 mV at gain 8 (tt, in the clean-clone `.ci/run` of 2d183d3), under
+  1 mV at the pixel, down from -6.8 to -12.9 mV in the first cut. The matching rd switch on the minus bank line does
+  not cancel this charge fully. The output is specified valid only until rd opens, so the column multiplexer must
+  read inside the window; the cause is not yet traced.
 - **Supply rejection.** `psrr` read 27 to 35 dB at 100 kHz in the first cut. With the cascoded followers and the
   present OTA it reads 56.9 to 62.7 dB over the corners and crossings of doc/crossings.md, over the 50 dB stretch
   row, although neither block was sized for supply rejection and no run has split the ripple by path.
