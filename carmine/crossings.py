@@ -25,8 +25,8 @@ CROSSINGS = (
 # Reasons for the misses that the last run showed, printed beside them
 REASONS = {
     "startup_cm": "the bench runs the phases through the 2 us supply ramp, so line 1's pixel is reset at 0.6 V and "
-                  "its conversion clips, and at 1.62 V the clipped outputs sit about a rail's middle, 0.79 V; kept as "
-                  "the row startup_cm_slow_hot, unmet after three recorded attempts",
+                  "its conversion clips, and at 1.62 V the clipped outputs sit at the middle of the rails, 0.79 V; "
+                  "kept as the row startup_cm_slow_hot, unmet after three recorded attempts",
     "follower_headroom_pixel": "the row holds the headroom case where it is tightest, ss, 1.62 V, -40 C; hot, the gain "
                                "with 1.25 V in (the reset kick, above the 0.8 to 1.2 V range of the gain rows) falls "
                                "to 53 to 56 dB",

@@ -65,7 +65,7 @@ The channel and gain_chain rows read -0.75% to +1.34% over every corner and cros
 
 ## Missed
 
-- startup_cm at slow_hot: -62.77 (the bench runs the phases through the 2 us supply ramp, so line 1's pixel is reset at 0.6 V and its conversion clips, and at 1.62 V the clipped outputs sit about a rail's middle, 0.79 V; kept as the row startup_cm_slow_hot, unmet after three recorded attempts)
+- startup_cm at slow_hot: -62.77 (the bench runs the phases through the 2 us supply ramp, so line 1's pixel is reset at 0.6 V and its conversion clips, and at 1.62 V the clipped outputs sit at the middle of the rails, 0.79 V; kept as the row startup_cm_slow_hot, unmet after three recorded attempts)
 - follower_headroom_pixel at slow_hot: 55.3 (the row holds the headroom case where it is tightest, ss, 1.62 V, -40 C; hot, the gain with 1.25 V in (the reset kick, above the 0.8 to 1.2 V range of the gain rows) falls to 53 to 56 dB)
 - follower_headroom_pixel at fast_low_supply: 54.13 (the row holds the headroom case where it is tightest, ss, 1.62 V, -40 C; hot, the gain with 1.25 V in (the reset kick, above the 0.8 to 1.2 V range of the gain rows) falls to 53 to 56 dB)
 - follower_headroom_transfer at slow_hot: 53.95 (as for the pixel follower)
