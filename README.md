@@ -74,7 +74,8 @@ Over the corners and crossings of doc/crossings.md the channel and gain_chain ro
 the 2% spread that the gain budget allows itself. startup_cm_slow_hot stays unmet after three recorded attempts.
 Its bench runs the line phases through the supply ramp, so line 1's pixel is reset at 0.6 V and its conversion
 clips, and at 1.62 V a clipped output pair sits 62 mV below vcm, where no CMFB can move it. doc/design_notes.md
-gives the attempts; with the sequencer held in reset until the supply is up, the same crossing reads -18 mV.
+gives the attempts. With the phases started 1 us after the ramp, as a sequencer held in reset until the supply is
+up would start them, the same crossing read -18 mV in a scratch run of `startup` that the design notes describe.
 
 The drawn core passes its own configuration: zero DRC errors in KLayout and in Magic, an LVS match, and the
 planted layout fault caught by LVS (SIGNOFF PASS). The block rows that the design review asked for (switch
