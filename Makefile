@@ -49,6 +49,27 @@ sim: all
 crossings: all
 	$(PYTHON) -m carmine.crossings
 
+# DATASHEET
+# The table of rows in doc/datasheet.md from the last whole sign-off run, and the curves from runs at typical.
+VALUES := build/signoff/carmine/spec/values.csv build/signoff/cds_core/spec/values.csv
+FIGURES := build/figures
+
+.PHONY: datasheet figures
+
+datasheet:
+	@test -n "$(RUN)" || { echo 'name the run that made the values: make datasheet RUN="..."'; exit 1; }
+	$(PYTHON) -m carmine.datasheet $(addprefix --values ,$(VALUES)) --run "$(RUN)" --out doc/datasheet.md
+	$(PYTHON) -m carmine.datasheet_runs --spec $(dir $(firstword $(VALUES))) --run "$(RUN)" --out doc/datasheet.md
+
+figures: all
+	signoff sim signoff/carmine.toml gain_chain --corner tt --out $(FIGURES)/gain_chain
+	signoff sim signoff/carmine.toml settling --corner tt --out $(FIGURES)/settling
+	signoff sim signoff/carmine.toml noise --corner tt,fast --out $(FIGURES)/noise
+	$(PYTHON) -m carmine.plot_datasheet gain_steps $(FIGURES)/gain_chain/spec/gain_chain/tt/run.log doc/gain_steps_tt.png
+	$(PYTHON) -m carmine.plot_datasheet settling $(FIGURES)/settling/spec/settling/tt/settling.txt doc/settling_g8.png
+	$(PYTHON) -m carmine.plot_datasheet noise doc/noise_events.png tt=$(FIGURES)/noise/spec/noise/tt/command.log \
+	  fast=$(FIGURES)/noise/spec/noise/fast/command.log
+
 # CHECK
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -79,3 +100,4 @@ layout:
 
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/cds_core.gds doc/cds_core_layout.png
+

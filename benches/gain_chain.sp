@@ -39,6 +39,9 @@ while k < 9
   meas tran out_valid find vout_diff at=$&t_valid
   let pixstep[k - 1] = pix_reset - pix_signal
   let vout[k - 1] = out_valid
+  let this_step = pix_reset - pix_signal
+  echo "pixel_step_v = $&this_step"
+  echo "output_v = $&out_valid"
   let k = k + 1
 end
 

@@ -1,18 +1,17 @@
-"""Readout noise at gain 8 referred to the pixel node, from .noise in each sampling configuration."""
+"""Readout noise at gains 1 to 8 referred to the pixel node, from .noise in each sampling configuration."""
 
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path.cwd()))
 
-from carmine import noise  # noqa: E402
+from carmine import ngspice, noise  # noqa: E402
 
 ROOT = Path.cwd()
 RESET_LEVEL = 1.2
-PIXEL_FULL_SCALE = 0.15  # gain 8 at the pixel node
+PIXEL_FULL_SCALE = {1: 0.4, 2: 0.4, 4: 0.3, 8: 0.15}  # at the pixel node
 OUTPUT_SWING = 1.2  # differential, dark at -0.6 V
 VCM = 0.85
 F1_INTERVAL = 14e-6  # falling edges of samp
@@ -51,15 +50,20 @@ PH1_SOURCES_DRAWN = {
 
 PHASES = ("rst", "samp", "pre", "rd_b", "wr_r", "wr_s", "rd_r", "rd_s", "rd",
           "ph1e", "ph1", "ph2", "gain0", "gain1", "gain2", "gain3")
-GAIN8 = ("gain0", "gain1", "gain2", "gain3")
 
-# Phases high in each configuration, and the nodes left floating there
+# Gain setting, its groups high and the units of each side's bank
+GAIN_GROUPS = {1: ("gain0",), 2: ("gain0", "gain1"), 4: ("gain0", "gain1", "gain2"),
+               8: ("gain0", "gain1", "gain2", "gain3")}
+BANK_UNITS = 8
+LOWER_GAINS = (4, 2, 1)
+
+# Phases high in each configuration besides the gain groups, and the nodes left floating there
 CONFIGURATIONS = {
-    "cb": (("samp", "ph2") + GAIN8, ("xin", "cr", "cs", "line", "summing")),
-    "cr": (("rd_b", "wr_r", "ph2") + GAIN8, ("cb", "cs", "line", "summing")),
-    "cs": (("rd_b", "wr_s", "ph2") + GAIN8, ("cb", "cr", "line", "summing")),
-    "ph1": (("rd_r", "rd", "ph1e", "ph1") + GAIN8, ("cr", "cb", "cs", "reset")),
-    "ph2": (("rd_s", "rd", "ph2") + GAIN8, ("cs", "cb", "cr", "summing")),
+    "cb": (("samp", "ph2"), ("xin", "cr", "cs", "line", "summing")),
+    "cr": (("rd_b", "wr_r", "ph2"), ("cb", "cs", "line", "summing")),
+    "cs": (("rd_b", "wr_s", "ph2"), ("cb", "cr", "line", "summing")),
+    "ph1": (("rd_r", "rd", "ph1e", "ph1"), ("cr", "cb", "cs", "reset")),
+    "ph2": (("rd_s", "rd", "ph2"), ("cs", "cb", "cr", "summing")),
 }
 
 FIGURES = {"cb": ["gain_f1", "c_xin"], "cr": ["gain_f2", "c_cb_xin"], "cs": ["gain_f2", "c_cb_xin"],
@@ -125,8 +129,9 @@ def capacitance(name, node):
     ]
 
 
-def deck(name, configuration, pixel_level, bank_level, held_output):
-    high, floating = CONFIGURATIONS[configuration]
+def deck(name, configuration, gain, pixel_level, bank_level, held_output):
+    phases, floating = CONFIGURATIONS[configuration]
+    high = phases + GAIN_GROUPS[gain]
     lines = [
         f"Noise of the channel in configuration {configuration}",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -181,6 +186,8 @@ def deck(name, configuration, pixel_level, bank_level, held_output):
         # (Cf plate) + (Cu/Cf)(each bank plate) - (Ctot/Cf)(summing node), all at that
         # instant, so the terms are combined before the noise is integrated. The plus bank
         # is taken at its unit plates because the gain switches filter linep above 100 MHz.
+        # Below gain 8 the unselected units sit on vcm but still hold charge on inn, so every
+        # plate keeps its weight, and the measured bank ratio is shared by the selected units.
         output = "v(frozen)"
         lines += [
             f"icr 0 {CHANNEL}.cr dc 0 ac 0",
@@ -207,12 +214,12 @@ def deck(name, configuration, pixel_level, bank_level, held_output):
             "let bank_over_cf = $line_share/plate_share",
             "let total_over_cf = 1/plate_share",
             "print bank_over_cf total_over_cf",
-            "let unit_over_cf = bank_over_cf/8",
+            f"let unit_over_cf = bank_over_cf/{gain}",
             "let gain_node = -total_over_cf",
             "let gain_unit = unit_over_cf",
             "let gain_pair = 2*unit_over_cf",
             "let gain_quad = 4*unit_over_cf",
-            "let gain_line = -bank_over_cf",
+            f"let gain_line = -{BANK_UNITS}*unit_over_cf",
             "alter e_bg0 gain=$&gain_unit",
             "alter e_bg1 gain=$&gain_unit",
             "alter e_bg2 gain=$&gain_pair",
@@ -241,19 +248,10 @@ def deck(name, configuration, pixel_level, bank_level, held_output):
     return "\n".join(lines)
 
 
-def simulate(name, configuration, pixel_level=RESET_LEVEL, bank_level=RESET_LEVEL, held_output=-0.6):
+def simulate(name, configuration, gain=8, pixel_level=RESET_LEVEL, bank_level=RESET_LEVEL, held_output=-0.6):
     """One ngspice run: the figures that it prints and the vectors of its noise output."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(deck(name, configuration, pixel_level, bank_level, held_output))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name} (exit {result.returncode})")
-    for marker in ("Fatal", "Error", "aborted", "singular"):
-        if marker in log:
-            raise RuntimeError(f"{name}: '{marker}' in the ngspice log")
+    log = ngspice.run(folder, name, deck(name, configuration, gain, pixel_level, bank_level, held_output))
     figures = noise.read_figures(log, FIGURES[configuration] + ["noise_done"])
     raw = folder / f"{name}.raw"
     vectors = noise.read_raw(raw)
@@ -262,6 +260,24 @@ def simulate(name, configuration, pixel_level=RESET_LEVEL, bank_level=RESET_LEVE
 
 
 # EVENTS
+
+def run_name(configuration, gain):
+    return configuration if gain == 8 else f"{configuration}_g{gain}"
+
+
+def signal_levels(gain, bank_over_cf, gain_f2):
+    """Pixel level, bank level and held output at dark and at the full scale of a gain setting."""
+    # Bank step from the stage's own gain, n Cu/Cf times F2, so that a full-scale pixel
+    # moves the output by n times that full scale from dark at -0.6 V
+    stage_gain = bank_over_cf * gain_f2
+    full_scale_bank = RESET_LEVEL - gain * PIXEL_FULL_SCALE[gain] / stage_gain
+    levels = {}
+    for tag, pixel_level, bank_level in (("dark", RESET_LEVEL, RESET_LEVEL),
+                                         ("full", RESET_LEVEL - PIXEL_FULL_SCALE[gain], full_scale_bank)):
+        held_output = -OUTPUT_SWING / 2 + stage_gain * (RESET_LEVEL - bank_level)
+        levels[tag] = (pixel_level, bank_level, held_output)
+    return levels
+
 
 def main():
     started = time.monotonic()
@@ -285,54 +301,80 @@ def main():
     ph1_sources = noise.group_variances(frequency, noise.source_spectra(ph1_vectors), groups, BANK_INTERVAL)
     noise.check_sum(ph1_sources.values(), variances["ph1"])
 
-    # Held output from the stage's own gain, n Cu/Cf times F2, so that full scale sits at +0.6 V
-    stage_gain = figures["ph1"]["bank_over_cf"] * figures["cr"]["gain_f2"]
-    full_scale_bank = RESET_LEVEL - OUTPUT_SWING / stage_gain
-    signals = {"dark": (RESET_LEVEL, RESET_LEVEL), "full": (RESET_LEVEL - PIXEL_FULL_SCALE, full_scale_bank)}
-    for tag, (pixel_level, bank_level) in signals.items():
-        held_output = -OUTPUT_SWING / 2 + stage_gain * (RESET_LEVEL - bank_level)
+    gain_f2 = figures["cr"]["gain_f2"]
+    signals = {8: signal_levels(8, figures["ph1"]["bank_over_cf"], gain_f2)}
+    for tag, (pixel_level, bank_level, held_output) in signals[8].items():
         levels = {"bank_level": bank_level, "held_output": held_output}
         run(f"cb_signal_{tag}", "cb", F1_INTERVAL, pixel_level=pixel_level, **levels)
         run(f"cs_{tag}", "cs", F2_INTERVAL, **levels)
         run(f"ph2_{tag}", "ph2", BANK_INTERVAL, **levels)
 
+    # Lower gains. The reset-level samples and the dark signal samples are those of gain 8;
+    # the signal samples at full scale are taken again at each setting's lower pixel level.
+    for gain in LOWER_GAINS:
+        ph1 = run_name("ph1", gain)
+        run(ph1, "ph1", BANK_INTERVAL, gain=gain)
+        signals[gain] = signal_levels(gain, figures[ph1]["bank_over_cf"], gain_f2)
+        for tag, (_, bank_level, held_output) in signals[gain].items():
+            run(f"{run_name('ph2', gain)}_{tag}", "ph2", BANK_INTERVAL, gain=gain,
+                bank_level=bank_level, held_output=held_output)
+        pixel_level, bank_level, held_output = signals[gain]["full"]
+        levels = {"bank_level": bank_level, "held_output": held_output}
+        run(f"{run_name('cb_signal', gain)}_full", "cb", F1_INTERVAL, pixel_level=pixel_level, **levels)
+        run(f"{run_name('cs', gain)}_full", "cs", F2_INTERVAL, **levels)
+
+    def worst_level(prefix, gain):
+        # A level with no run of its own at this setting is the same as gain 8's
+        names = [f"{run_name(prefix, gain)}_{tag}" for tag in signals[gain]]
+        names = [name if name in variances else name.replace(run_name(prefix, gain), prefix) for name in names]
+        return noise.worst({name: variances[name] for name in names})
+
     # Chain gain from its parts: F1, two shares of xin, two passes of F2 and the stage
-    gain_f1 = figures["cb_reset"]["gain_f1"]
-    gain_f2 = figures["cr"]["gain_f2"]
     c_xin = figures["cb_reset"]["c_xin"]
     share = 1 - c_xin / figures["cr"]["c_cb_xin"]
-    gain_stage = figures["ph2_dark"]["gain_stage"]
-    chain = gain_f1 * share * gain_f2 * share * gain_stage
-    from_cb = share * gain_f2 * share * gain_stage
-    from_cr = share * gain_stage
-
-    signal_cb, cb_variance = noise.worst({n: v for n, v in variances.items() if n.startswith("cb_signal")})
-    signal_cs, cs_variance = noise.worst({n: v for n, v in variances.items() if n.startswith("cs_")})
-    signal_ph2, ph2_variance = noise.worst({n: v for n, v in variances.items() if n.startswith("ph2_")})
-    events = {
-        "f1_cb_reset": noise.refer(variances["cb_reset"], from_cb, chain),
-        "f2_cr": noise.refer(variances["cr"], from_cr, chain),
-        "f1_cb_signal": noise.refer(cb_variance, from_cb, chain),
-        "f2_cs": noise.refer(cs_variance, from_cr, chain),
-        "ph1_bank": noise.refer(variances["ph1"], 1.0, chain),
-        "ph2_output": noise.refer(ph2_variance, 1.0, chain),
-    }
+    chains = {}
+    events = {}
+    signal_cb, signal_cs, signal_ph2 = {}, {}, {}
+    for gain in signals:
+        signal_cb[gain], cb_variance = worst_level("cb_signal", gain)
+        signal_cs[gain], cs_variance = worst_level("cs", gain)
+        signal_ph2[gain], ph2_variance = worst_level("ph2", gain)
+        parts = {"gain_f1": figures["cb_reset"]["gain_f1"], "xin_share": share, "gain_f2": gain_f2,
+                 "gain_stage": figures[f"{run_name('ph2', gain)}_dark"]["gain_stage"]}
+        setting = {"f1_cb_reset": variances["cb_reset"], "f2_cr": variances["cr"],
+                   "f1_cb_signal": cb_variance, "f2_cs": cs_variance,
+                   "ph1_bank": variances[run_name("ph1", gain)], "ph2_output": ph2_variance}
+        chains[gain], events[gain] = noise.setting_events(setting, parts)
+    totals = {gain: noise.total_rms(events[gain].values()) for gain in signals}
+    chain = chains[8]
 
     print("* estimate from .noise in each sampling configuration, switch kT/C included;"
           " ngspice has no periodic noise analysis")
-    print(f"* worst signal level: Cb {signal_cb}, Cs {signal_cs}, ph2 {signal_ph2}")
+    print(f"* worst signal level: Cb {signal_cb[8]}, Cs {signal_cs[8]}, ph2 {signal_ph2[8]}")
     print("* end-of-ph1 sources: " + ("the extracted core as one" if drawn else "by instance in the core"))
     print(f"chain_gain = {chain:.4f}")
     print(f"c_xin_ff = {c_xin * 1e15:.3f}")
     print(f"xin_share = {share:.5f}")
     print(f"bank_over_cf = {figures['ph1']['bank_over_cf']:.4f}")
     print(f"total_over_cf = {figures['ph1']['total_over_cf']:.4f}")
-    print(f"full_scale_bank_v = {full_scale_bank:.4f}")
-    for event, variance in events.items():
+    print(f"full_scale_bank_v = {signals[8]['full'][1]:.4f}")
+    for event, variance in events[8].items():
         print(f"event_{event}_uv = {variance ** 0.5 * 1e6:.2f}")
     for source, variance in ph1_sources.items():
         print(f"event_ph1_{source}_uv = {noise.refer(variance, 1.0, chain) ** 0.5 * 1e6:.2f}")
-    print(f"noise_uv = {noise.total_rms(events.values()) * 1e6:.2f}")
+    print(f"noise_uv = {totals[8] * 1e6:.2f}")
+
+    print("* gains 4, 2 and 1 share the reset-level samples of gain 8")
+    for gain in LOWER_GAINS:
+        print(f"* gain {gain} worst signal level: Cb {signal_cb[gain]}, Cs {signal_cs[gain]}, ph2 {signal_ph2[gain]}")
+    for gain in LOWER_GAINS:
+        print(f"chain_gain_g{gain} = {chains[gain]:.4f}")
+        print(f"bank_over_cf_g{gain} = {figures[run_name('ph1', gain)]['bank_over_cf']:.4f}")
+        print(f"full_scale_bank_g{gain}_v = {signals[gain]['full'][1]:.4f}")
+        for event in ("f1_cb_signal", "f2_cs", "ph1_bank", "ph2_output"):
+            print(f"event_g{gain}_{event}_uv = {events[gain][event] ** 0.5 * 1e6:.2f}")
+    for gain in sorted(totals):
+        print(f"noise_g{gain}_uv = {totals[gain] * 1e6:.2f}")
     print(f"* {len(variances)} runs in {time.monotonic() - started:.0f} s")
 
 

@@ -32,6 +32,9 @@ meas tran out_final find vout_diff at=53.9u
 let error = (out_4us - out_final) * 1000
 echo "error_mv = $&error"
 echo "out_final_v = $&out_final"
+
+* Output waveform for the datasheet's settling figure
+wrdata settling.txt vout_diff
 .endc
 
 .end

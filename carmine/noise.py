@@ -194,6 +194,38 @@ def refer(variance, gain_to_output, chain_gain):
     return variance * (gain_to_output / chain_gain) ** 2
 
 
+EVENTS = ("f1_cb_reset", "f2_cr", "f1_cb_signal", "f2_cs", "ph1_bank", "ph2_output")
+CHAIN_PARTS = ("gain_f1", "xin_share", "gain_f2", "gain_stage")
+
+
+def setting_events(variances, parts):
+    """Chain gain at one gain setting and its six events referred to the pixel node.
+
+    The Cb events reach the output through two xin shares, F2 and the stage, and the Cr and
+    Cs events through one share and the stage. The bank and output events are taken at the
+    output. Only the stage gain differs between settings.
+    """
+    missing = [name for name in EVENTS if name not in variances]
+    missing += [name for name in CHAIN_PARTS if name not in parts]
+    if missing:
+        raise ValueError("missing for the chain: " + ", ".join(missing))
+    unknown = [name for name in list(variances) + list(parts) if name not in EVENTS + CHAIN_PARTS]
+    if unknown:
+        raise ValueError("not an event or a part of the chain: " + ", ".join(unknown))
+    if any(not math.isfinite(value) or value < 0 for value in variances.values()):
+        raise ValueError("variances must be finite and not negative")
+    if any(not math.isfinite(value) or value <= 0 for value in parts.values()):
+        raise ValueError("parts of the chain must be finite and positive")
+
+    share = parts["xin_share"]
+    chain = parts["gain_f1"] * share * parts["gain_f2"] * share * parts["gain_stage"]
+    from_cb = share * parts["gain_f2"] * share * parts["gain_stage"]
+    from_cr = share * parts["gain_stage"]
+    to_output = {"f1_cb_reset": from_cb, "f2_cr": from_cr, "f1_cb_signal": from_cb, "f2_cs": from_cr,
+                 "ph1_bank": 1.0, "ph2_output": 1.0}
+    return chain, {event: refer(variances[event], to_output[event], chain) for event in EVENTS}
+
+
 def total_rms(variances):
     """Root of the summed variances of independent events."""
     values = list(variances)

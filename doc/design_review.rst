@@ -77,7 +77,8 @@ run that covers it. Bench names are those of ``signoff/carmine.toml``.
      - The sequencer registers the gain code and moves gain0 to gain3 only
        inside ph1.
      - frames ends with a change from gain 8 to gain 1 and prints the held
-       output; the sequencer bench is not built yet (pending)
+       output; the ``sequencer`` bench (logic_failures) checks on every
+       clock that the gain groups move only inside ph1
    * - R10
      - The OTA ran open loop between ph1e and ph2, and the one-sided charge
        of rd rails the outputs.
@@ -176,8 +177,9 @@ three cases at the end of the table (C1 to C3), which overlap R20 to R22.
      - The sequencer captures the code as a line's rst starts and applies it
        in the next line's ph1.
      - ``frames`` sets gain 1 for one line between gain-8 lines
-       (channel_gain_change and channel_typical); the sequencer's own bench
-       is not built yet (pending)
+       (channel_gain_change and channel_typical); the ``sequencer`` bench
+       (logic_failures) changes the code for single lines in both
+       directions and checks the gain applied in each conversion
    * - R21
      - F1's noise is budgeted for a driven input, but pix floats on C_pd
        during samp.
@@ -282,7 +284,8 @@ second, and the table below holds what that change was checked against.
        Widening the pre before ph1 as well was tried and dropped, because it
        then rose with the falling edge of samp.
      - channel_fast_low_supply, whose 10 mV line follows a full-scale one,
-       and the crossings table
+       and the crossings table; the ``sequencer`` bench holds pre to its two
+       clocks and their gaps to the read switches
    * - S3
      - When the line phases run through the supply ramp, line 1's pixel is
        reset at 0.6 V and its conversion clips, so at 1.62 V the output common

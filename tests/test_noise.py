@@ -103,6 +103,64 @@ def test_refer_scales_to_output_and_back_by_chain_gain():
         noise.refer(1e-8, 1.0, -8.0)
 
 
+SAMPLING = {"f1_cb_reset": 9e-9, "f2_cr": 9e-9, "f1_cb_signal": 8e-9, "f2_cs": 8e-9}
+PARTS_G8 = {"gain_f1": 0.99, "xin_share": 0.995, "gain_f2": 0.99, "gain_stage": 7.9}
+
+
+def setting(ph1_bank=1e-6, ph2_output=2.5e-7):
+    return {**SAMPLING, "ph1_bank": ph1_bank, "ph2_output": ph2_output}
+
+
+def test_setting_events_at_gain_8_by_hand():
+    chain, events = noise.setting_events(setting(), PARTS_G8)
+    assert chain == pytest.approx(0.99 * 0.995 * 0.99 * 0.995 * 7.9, rel=1e-12)
+    assert events["f1_cb_reset"] == pytest.approx(9e-9 / 0.99 ** 2, rel=1e-12)
+    assert events["f2_cs"] == pytest.approx(8e-9 / (0.99 * 0.99 * 0.995) ** 2, rel=1e-12)
+    assert events["ph1_bank"] == pytest.approx(1e-6 / chain ** 2, rel=1e-12)
+    assert list(events) == list(noise.EVENTS)
+
+
+def test_lower_gain_raises_only_the_bank_and_output_events():
+    chain_8, events_8 = noise.setting_events(setting(), PARTS_G8)
+    chain_4, events_4 = noise.setting_events(setting(), {**PARTS_G8, "gain_stage": 3.95})
+    assert chain_4 == pytest.approx(chain_8 / 2, rel=1e-12)
+    for event in ("f1_cb_reset", "f2_cr", "f1_cb_signal", "f2_cs"):
+        assert events_4[event] == pytest.approx(events_8[event], rel=1e-12)
+    for event in ("ph1_bank", "ph2_output"):
+        assert events_4[event] == pytest.approx(4 * events_8[event], rel=1e-12)
+
+
+def test_gain_1_total_by_hand():
+    # Unit stage gain, every other part ideal: each event is its own variance
+    parts = {"gain_f1": 1.0, "xin_share": 1.0, "gain_f2": 1.0, "gain_stage": 1.0}
+    chain, events = noise.setting_events(setting(ph1_bank=4e-8, ph2_output=1e-8), parts)
+    assert chain == 1.0
+    assert noise.total_rms(events.values()) == pytest.approx(math.sqrt(34e-9 + 5e-8), rel=1e-12)
+
+
+@pytest.mark.parametrize("missing", ["ph1_bank", "f2_cs", "gain_stage", "xin_share"])
+def test_setting_events_missing_input_raises(missing):
+    variances, parts = setting(), dict(PARTS_G8)
+    (variances if missing in variances else parts).pop(missing)
+    with pytest.raises(ValueError):
+        noise.setting_events(variances, parts)
+
+
+@pytest.mark.parametrize("bad", [
+    ({"ph1_bank": float("nan")}, {}),
+    ({"ph2_output": -1e-9}, {}),
+    ({}, {"gain_stage": 0.0}),
+    ({}, {"gain_stage": float("nan")}),
+    ({}, {"xin_share": -0.99}),
+    ({"ph1_bank_g4": 1e-6}, {}),
+    ({}, {"stage_gain": 7.9}),
+])
+def test_setting_events_bad_input_raises(bad):
+    extra_variances, extra_parts = bad
+    with pytest.raises(ValueError):
+        noise.setting_events({**setting(), **extra_variances}, {**PARTS_G8, **extra_parts})
+
+
 def test_total_adds_variances():
     assert noise.total_rms([9.0, 16.0]) == pytest.approx(5.0)
     assert noise.total_rms([16.0, 9.0]) == pytest.approx(5.0)

@@ -11,14 +11,20 @@ C {devices/ipin.sym} -200 -100 0 0 {name=p4 lab=en_b}
 C {devices/iopin.sym} -200 -80 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 -60 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=a}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=b}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {7.6k worst at slow, near 0.95 V} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l5 lab=a}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=en_b}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l7 lab=b}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vdd}
-T {pfet carries the 1.25 V end} 240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 0 2 0 {name=MP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 20 -30 120 -30 {lab=a}
+N 120 -30 220 -30 {lab=a}
+N 120 -80 120 -30 {lab=a}
+N 20 30 120 30 {lab=b}
+N 120 30 220 30 {lab=b}
+N 120 30 120 80 {lab=b}
+N -60 0 -20 0 {lab=en}
+N 260 0 300 0 {lab=en_b}
+C {devices/lab_pin.sym} 120 -80 1 0 {name=l1 lab=a}
+C {devices/lab_pin.sym} 120 80 3 0 {name=l2 lab=b}
+C {devices/lab_pin.sym} -60 0 0 0 {name=l3 lab=en}
+C {devices/lab_pin.sym} 300 0 0 1 {name=l4 lab=en_b}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l5 lab=vss}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=vdd}
+T {7.6k worst at slow, near 0.95 V} -200 50 0 0 0.2 0.2 {}
+T {pfet carries the 1.25 V end} 240 50 0 0 0.2 0.2 {}

@@ -55,6 +55,7 @@ echo "error_g1_pct = $&e1"
 echo "error_g2_pct = $&e2"
 echo "error_g4_pct = $&e4"
 echo "error_g8_pct = $&e8"
+echo "cu_over_cf = $&ratio"
 
 * Sign: zero level at -0.6 V, light toward +0.6 V
 let zero = vout[0] - ratio * linestep[0]

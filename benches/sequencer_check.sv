@@ -1,0 +1,261 @@
+// Self-checking testbench of the line sequencer against a reference model of the line timing.
+`timescale 1ns / 1ps
+
+module sequencer_check;
+
+  localparam int TICK_NS = 50;
+  localparam int LINE_TICKS = 400;
+  localparam int GAIN_TICK = 44;     // gain groups move one clock into ph1
+  localparam int PH1_LAST_TICK = 3950 / TICK_NS - 1;
+  localparam int RESET_TICK = 150;   // rst_n falls here in the interrupted line
+  localparam int RESET_CLOCKS = 6;
+  localparam int REPORT_LIMIT = 20;  // mismatch messages printed
+
+  // Phase vector order, also used for messages
+  localparam int RST = 0, SAMP = 1, PRE = 2, RD_B = 3, WR_R = 4, WR_S = 5;
+  localparam int RD_R = 6, RD_S = 7, RD = 8, PH1E = 9, PH1 = 10, PH2 = 11;
+  localparam int PHASES = 12;
+
+  // Codes of the lines before the interrupted one, then of the lines after the reset.
+  // Single-line changes in both directions come first, then the middle codes.
+  localparam int LINES_BEFORE = 16;
+  localparam int LINES_AFTER = 5;
+  logic [1:0] codes_before [LINES_BEFORE];
+  logic [1:0] codes_after [LINES_AFTER];
+
+  initial begin
+    codes_before = '{2'd3, 2'd3, 2'd0, 2'd3, 2'd3, 2'd0, 2'd0, 2'd3, 2'd0, 2'd0, 2'd1, 2'd2, 2'd1, 2'd3, 2'd2, 2'd0};
+    codes_after = '{2'd2, 2'd3, 2'd1, 2'd0, 2'd3};
+  end
+
+  `include "sequencer_dut.svh"
+
+  initial gain_code = 2'd1;
+
+  int failures = 0;
+  int reported = 0;
+
+  task automatic fail(input string message);
+    failures++;
+    if (reported < REPORT_LIMIT) $display("mismatch at %t: %s", $realtime, message);
+    reported++;
+  endtask
+
+  // REFERENCE TIMING
+  // Windows in ns from the line timing table of the architecture. A phase is high
+  // for the whole clock that starts inside its window.
+  function automatic bit in_window(input int tick, input int from_ns, input int to_ns);
+    return tick * TICK_NS >= from_ns && tick * TICK_NS < to_ns;
+  endfunction
+
+  function automatic logic [PHASES-1:0] reference_phases(input int tick);
+    logic [PHASES-1:0] high;
+    high[RST]  = in_window(tick, 0, 1000);
+    high[SAMP] = in_window(tick, 1100, 2000) || in_window(tick, 15100, 16000);
+    high[PRE]  = in_window(tick, 2050, 2100) || in_window(tick, 4050, 4100)
+              || in_window(tick, 14050, 14150) || in_window(tick, 16100, 16150);
+    high[RD_B] = in_window(tick, 14200, 15000) || in_window(tick, 16200, 17000);
+    high[WR_R] = in_window(tick, 14200, 14950);
+    high[WR_S] = in_window(tick, 16200, 16950);
+    high[RD_R] = in_window(tick, 2150, 4000);
+    high[RD_S] = in_window(tick, 4150, 14000);
+    high[RD]   = in_window(tick, 2150, 3950) || in_window(tick, 4150, 13950);
+    high[PH1E] = in_window(tick, 2150, 3900);
+    high[PH1]  = in_window(tick, 2150, 3950);
+    high[PH2]  = in_window(tick, 4050, 20000) || in_window(tick, 0, 2100);
+    return high;
+  endfunction
+
+  // Unit groups of 1, 1, 2 and 4 Cu
+  function automatic logic [3:0] groups(input logic [1:0] code);
+    case (code)
+      2'd0: return 4'b0001;
+      2'd1: return 4'b0011;
+      2'd2: return 4'b0111;
+      default: return 4'b1111;
+    endcase
+  endfunction
+
+  function automatic string phase_name(input int index);
+    case (index)
+      RST: return "rst";
+      SAMP: return "samp";
+      PRE: return "pre";
+      RD_B: return "rd_b";
+      WR_R: return "wr_r";
+      WR_S: return "wr_s";
+      RD_R: return "rd_r";
+      RD_S: return "rd_s";
+      RD: return "rd";
+      PH1E: return "ph1e";
+      PH1: return "ph1";
+      default: return "ph2";
+    endcase
+  endfunction
+
+  // REFERENCE MODEL
+  // Advanced on the rising edge from rst_n and gain_code, which only change on the
+  // falling edge. The first rising edge with rst_n high starts a line at tick 0.
+  int tick = -1;                         // -1 while in reset
+  int line = -1;                         // lines since the last reset
+  logic [1:0] code_now, code_before;     // captured at tick 0 of this and of the previous line
+  logic [PHASES-1:0] expected_phases = '0;
+  logic [3:0] expected_gain = 4'b0001;
+  logic expected_line_start = 1'b0;
+  bit model_started = 0;
+
+  always @(posedge clk) begin
+    model_started <= 1;
+    if (!rst_n) begin
+      tick = -1;
+      line = -1;
+      expected_phases <= '0;
+      expected_gain <= 4'b0001;
+      expected_line_start <= 1'b0;
+    end else begin
+      if (tick < 0 || tick == LINE_TICKS - 1) begin
+        tick = 0;
+        line++;
+        code_before = code_now;
+        code_now = gain_code;
+      end else begin
+        tick++;
+      end
+      expected_phases <= reference_phases(tick);
+      expected_line_start <= tick == 0;
+      // The first line after reset converts nothing and keeps the reset gain.
+      if (tick == GAIN_TICK && line > 0) expected_gain <= groups(code_before);
+    end
+  end
+
+  // CLOCK BY CLOCK COMPARISON
+  logic [PHASES-1:0] observed, previous;
+  logic [3:0] previous_gain;
+  bit have_previous = 0;
+
+  assign observed = {ph2, ph1, ph1e, rd, rd_s, rd_r, wr_s, wr_r, rd_b, pre, samp, rst};
+
+  task automatic compare_outputs();
+    for (int index = 0; index < PHASES; index++)
+      if (observed[index] !== expected_phases[index])
+        fail($sformatf("%s is %b, expected %b (tick %0d of line %0d)", phase_name(index),
+                       observed[index], expected_phases[index], tick, line));
+    if (gain !== expected_gain)
+      fail($sformatf("gain is %b, expected %b (tick %0d of line %0d)", gain, expected_gain, tick, line));
+    if (line_start !== expected_line_start)
+      fail($sformatf("line_start is %b, expected %b (tick %0d of line %0d)", line_start,
+                     expected_line_start, tick, line));
+  endtask
+
+  // GAPS BETWEEN PHASES
+  // Pairs that must never be high together and must leave at least one clock low
+  // between the fall of one and the rise of the other:
+  //   ph1 and ph1e against ph2: the OTA reset and the closed loop
+  //   rst, wr_r, wr_s and rd_b against samp: Cb is not disturbed while it samples
+  //   pre against rd_r, rd_s, rd_b and rd: xin is not forced while a capacitor is on it
+  //   rd_r, rd_s and rd_b against each other: one capacitor at a time on xin
+  //   wr_r against wr_s, and each write switch against the read of its own capacitor
+  task automatic check_gap(input int first, input int second);
+    if ((observed[first] && observed[second]) || (previous[first] && observed[second])
+        || (observed[first] && previous[second]))
+      fail($sformatf("no clock between %s and %s", phase_name(first), phase_name(second)));
+  endtask
+
+  task automatic check_gaps();
+    check_gap(PH1, PH2);
+    check_gap(PH1E, PH2);
+    check_gap(RST, SAMP);
+    check_gap(WR_R, SAMP);
+    check_gap(WR_S, SAMP);
+    check_gap(RD_B, SAMP);
+    check_gap(PRE, RD_R);
+    check_gap(PRE, RD_S);
+    check_gap(PRE, RD_B);
+    check_gap(PRE, RD);
+    check_gap(RD_R, RD_S);
+    check_gap(RD_B, RD_R);
+    check_gap(RD_B, RD_S);
+    check_gap(WR_R, WR_S);
+    check_gap(WR_R, RD_R);
+    check_gap(WR_S, RD_S);
+  endtask
+
+  // GAIN PER LINE
+  // Taken from the codes as driven, apart from the model. The gain held when ph1
+  // falls is the code set as the previous line's rst began, and the groups move only
+  // while ph1 is high, outside of reset.
+  logic [1:0] driven_code [LINES_BEFORE + 1 + LINES_AFTER];
+  int driven_line = -1;         // index into driven_code of the line now running
+  int first_after_reset = 0;    // index of the first line after the last reset
+  int conversions = 0;
+  bit reset_edge = 0;
+
+  always @(posedge clk) reset_edge <= !rst_n;
+
+  task automatic check_gain();
+    if (previous[PH1] && !observed[PH1]) begin
+      conversions++;
+      if (driven_line == first_after_reset) begin
+        if (previous_gain !== 4'b0001)
+          fail($sformatf("first line after reset converts at %b, expected the reset gain 0001",
+                         previous_gain));
+      end else if (previous_gain !== groups(driven_code[driven_line - 1])) begin
+        fail($sformatf("line %0d converted at %b, but its exposure began with code %0d",
+                       driven_line - 1, previous_gain, driven_code[driven_line - 1]));
+      end
+    end
+    if (!reset_edge && gain !== previous_gain && !(previous[PH1] && observed[PH1]))
+      fail($sformatf("gain moved from %b to %b outside ph1", previous_gain, gain));
+  endtask
+
+  // CHECKS ON THE FALLING EDGE
+  // One process, so every check sees the previous clock's outputs before they move on.
+  always @(negedge clk) begin
+    if (model_started) compare_outputs();
+    if (have_previous) begin
+      check_gaps();
+      check_gain();
+    end
+    previous = observed;
+    previous_gain = gain;
+    have_previous = 1;
+  end
+
+  // STIMULUS
+  // Each code is set on the clock before its line's rst and replaced by a decoy on
+  // the clock after, so only a capture exactly as rst begins converts the right code.
+  int expected_conversions = 0;
+
+  task automatic run_line(input logic [1:0] code, input int clocks);
+    driven_line++;
+    driven_code[driven_line] = code;
+    gain_code = code;
+    rst_n = 1'b1;
+    @(negedge clk);
+    gain_code = ~code;
+    repeat (clocks - 1) @(negedge clk);
+    if (clocks > PH1_LAST_TICK + 1) expected_conversions++;
+  endtask
+
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+    repeat (4) @(negedge clk);
+
+    for (int index = 0; index < LINES_BEFORE; index++) run_line(codes_before[index], LINE_TICKS);
+
+    // Reset in the middle of a line, with a code change pending
+    run_line(2'd3, RESET_TICK);
+    rst_n = 1'b0;
+    gain_code = 2'd2;
+    repeat (RESET_CLOCKS) @(negedge clk);
+    first_after_reset = driven_line + 1;
+
+    for (int index = 0; index < LINES_AFTER; index++) run_line(codes_after[index], LINE_TICKS);
+
+    if (conversions != expected_conversions)
+      fail($sformatf("%0d conversions seen, expected %0d", conversions, expected_conversions));
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

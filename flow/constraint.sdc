@@ -1,0 +1,30 @@
+current_design carmine_sequencer
+
+source /opt/signoff/sdc.tcl
+
+# CLOCK
+create_clock -name clk -period 50 [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+set_input_transition 0.15 [get_ports clk]
+
+# PORT DRIVE AND LOAD
+# Each output drives the input of one phase driver across the channel.
+set inputs [all_inputs -no_clocks]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_load 0.02 [all_outputs] ;# pF
+
+# PORT BUDGETS
+# rst_n and gain_code come from control registers on clk. They get half a period to cross
+# the chip and no credit for their clock-to-output time. Every phase edge must reach its
+# phase driver within 10 ns of the clock, so the one-clock gap between phases stays above 40 ns.
+set outside [at_mean_arrival clk]
+set_input_delay {*}$outside -max 25 $inputs
+set_input_delay {*}$outside -min 0 $inputs
+set_output_delay {*}$outside -max 40 [all_outputs]
+set_output_delay {*}$outside -min 0 [all_outputs]
+
+# DERATE
+# With neither -cell_delay nor -net_delay, each factor applies to cells and nets.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

@@ -90,8 +90,11 @@ with its reason, in `signoff/pending`, which `make check` prints.
 The project needs the `signoff` command on the path; it is the project's sign-off, and only a last line of SIGNOFF
 PASS is signed off. `signoff run signoff/carmine.toml` judges the channel's benches against the locked limits in
 `signoff/carmine.limits.toml` at every corner and mismatch sample, with the drawn core simulated from its
-extraction and the followers, sampling capacitors, reset device and bias from their schematics, and plants the
-CMFB fault. `signoff run signoff/cds_core.toml` checks the drawn core alone: DRC in KLayout and Magic, LVS against
+extraction and the followers, sampling capacitors, reset device and bias from their schematics. It also runs the
+model bench against the transistor chain, the sequencer's self-checking Icarus bench and reset test, and the
+sequencer through the stock OpenROAD flow, and plants three faults: the CMFB refresh capacitors charged to vss
+(caught by startup_cm), the transfer follower's mirror at minimum length (caught by the model's
+model_transfer_follower_loss) and ph1 and ph2 without their gap (caught by logic_failures). `signoff run signoff/cds_core.toml` checks the drawn core alone: DRC in KLayout and Magic, LVS against
 its schematic, its gain on the extracted layout, and the planted layout fault. While rows stand in
 `signoff/pending` a run ends in SIGNOFF OPEN.
 
@@ -101,6 +104,11 @@ its schematic, its gain on the extracted layout, and the planted layout fault. W
 make sim         # frames bench at typical: whole channel from the sequencer, prints each line, writes doc/frames_tt.png
 make crossings   # each block's shortest bench at the corners and crossings, writes doc/crossings.md (not in CI)
 make layout_png  # draws doc/cds_core_layout.png from the core's GDS
+make figures     # the datasheet's curves from gain_chain, settling and noise runs at typical (not in CI)
+make datasheet RUN="..."  # the datasheet's table from the last whole signoff run, naming that run
+make fpn         # model record: line fixed-pattern noise from block mismatch runs (not in CI)
+make linearity   # model record: linearity over the swing at every gain (not in CI)
+make ptc         # model record: photon transfer curve at each gain (not in CI)
 make check       # what CI runs: netlists, layout, tests, signoff run on every configuration, the pending list
 ```
 
@@ -120,25 +128,17 @@ The machine must have ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout
 | `layout/` | `cds_core.tcl`, the Magic script that draws the CDS-gain core, and `render.py`, which draws doc/cds_core_layout.png from its GDS |
 | `spice/` | `carmine_channel`, the channel above the cells |
 | `rtl/` | phase sequencer |
-| `benches/` | ngspice decks, the noise command bench and the psrr fit; `common/` holds levels, phases and loads |
-| `carmine/` | measurement code: figure parsing, sine fit, noise integration, the frames plot, the crossings table |
-| `tests/` | pytest for the measurement code, `cases/` with its own inputs, and `faults/` with the planted fault patches |
+| `flow/` | the sequencer's configuration, constraints and hooks for the stock OpenROAD flow on sky130hd |
+| `benches/` | ngspice decks; the noise, model, sequencer and flow command benches; the psrr fit; `common/` holds levels, phases and loads, `records/` the decks of the model's records |
+| `carmine/` | the model (`model.py`), its records, the datasheet table and curves, and the measurement code: figure parsing, ngspice runs, sine fit, noise integration, the frames plot, the crossings table |
+| `tests/` | pytest for the model and the measurement code, `cases/` with its own inputs, and `faults/` with the planted fault patches |
 | `signoff/` | `carmine.toml` (the channel, kind models) and `cds_core.toml` (the drawn core, kind analog), each with its locked limits, and `pending` |
-| `doc/` | design review table, design notes, the crossings table, plots |
+| `doc/` | datasheet, design review table, design notes, the crossings table, the model's records, plots |
 
-## Ports of carmine_channel
+## Ports and timing
 
-| Port | Use |
-|---|---|
-| vdd, vss | 1.62 to 1.98 V supply |
-| ibias | 10 uA reference into the channel |
-| vrst | pixel reset level (1.2 V), xin precharge, well of the reset pfet |
-| pix | pixel node (photodiode and about 20.7 fF) |
-| refp, refn | 0.55 V and 1.15 V, feedback capacitor plates in ph1 |
-| vcm | 0.85 V, output common mode and bank reference |
-| rst, samp, pre, rd_b, wr_r, wr_s, rd_r, rd_s, rd, ph1e, ph1, ph2 | full-swing phases from the sequencer |
-| gain0 to gain3 | unit groups of 1, 1, 2 and 4 Cu on the plus bank line |
-| outp, outn | differential output, valid from 4 us after rd_s closes until rd opens |
+The ports of `carmine_channel` and of the sequencer, the line timing, the gain settings and the power-up
+condition are in the [datasheet](doc/datasheet.md).
 
 ## Run time
 

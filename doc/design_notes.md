@@ -223,6 +223,23 @@ gain rows, which are now met at every corner and crossing):
 - **Output wiring.** outn picked up 55 fF from the rd enable trunks. The outputs now take the top tracks of the
   channel. Each output still carries about 320 fF of wiring, mostly to vss.
 
+## Model
+
+- **Where the chain's gain goes.** The model bench splits the gain-8 chain into its passes. Each follower loses
+  about 0.08 to 0.11% (MODEL_RUN), close to its 56 dB budget line. Each xin share loses 0.51 to 0.68%, against 0.55%
+  in the gain budget, and grows at fast, where the off switches' junctions on xin are largest. Each hold, the level
+  left on Cb, Cr or Cs once its sampling or write switch opens, loses 0.19 to 0.47% to signal-dependent injection,
+  largest at slow. The gain budget gave injection 0.3% for the whole chain, and the two holds take 0.4 to 0.9%.
+  The fixed Cu/Cf of 1.028 returns about 2.6%, so the chain reads within 0.6% at every corner.
+- **DC sweeps under signoff's start-up file.** With `ngbehavior=hsa` a DC sweep of the two followers took 52 s for
+  141 points, where a plain ngspice run took 1.3 s. The model sweeps 61 points of 10 mV, and interpolates each
+  transfer with a local cubic, which keeps its slope between the points.
+- **A degraded follower.** With the transfer follower's mirror at minimum length (the planted fault
+  transfer_mirror_min_length), the model bench read a loss of 4.05% for each F2 pass at tt, and the model
+  predicted -8.33% at gain 8 against -5.80% on the transistors, 2.5 pp apart. Which of the model's terms
+  overstates the loss of a follower with so little loop gain is not traced. The fault is caught by
+  model_transfer_follower_loss, and model_agreement misses as well.
+
 ## Tools
 
 - **d_cosim vector order.** ngspice lists a d_cosim vector most significant bit first, so the sequencer's inputs
@@ -242,6 +259,9 @@ gain rows, which are now met at every corner and crossing):
   own configuration without those rows.
 - **Hand-run decks.** signoff's start-up file sets `ngbehavior=hsa`; a hand run without it read the OTA tail
   margin as 11 mV where signoff read 22 mV.
+- **Stock DRC deck without its front-end rules.** The flow's KLayout deck for sky130hd sets `FEOL = false` and
+  four threads. The `flow` bench runs a copy with every rule on one thread, which adds about 80 s, and the routed
+  sequencer has no DRC item with them.
 - **Readout noise over the limit at fast.** The first `noise` run read 335.8 uV at fast against 300 uV, with
   the end-of-ph1 event (181 uV) and the F1 samples onto Cb (142 uV each) furthest over their budgets. Three
   attempts, each run with `noise` at fast:
