@@ -101,3 +101,16 @@ layout:
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/cds_core.gds doc/cds_core_layout.png
 
+# RECORDS
+# Model records too long for CI, each simulated under build/records with its table and figure in doc/.
+# ptc takes the gain and offset spreads from the fpn record's runs when they are there.
+.PHONY: fpn linearity ptc
+
+fpn: all
+	$(PYTHON) -m carmine.records fpn
+
+linearity: all
+	$(PYTHON) -m carmine.records linearity
+
+ptc: all
+	$(PYTHON) -m carmine.records ptc

@@ -14,12 +14,13 @@ from carmine import figures, model, ngspice  # noqa: E402
 ROOT = Path.cwd()
 
 # Levels at which the hold and share runs set a capacitor, spanning every node of the path
-LEVELS = (0.72, 0.8, 0.88, 0.96, 1.04, 1.12, 1.2, 1.28)
+LEVELS = tuple(round(0.72 + 0.055 * index, 3) for index in range(11))
 
 # Pixel photocurrent for a pixel step in the chain run: 1.4786 pA a mV over the 14 us interval
 PA_PER_MV = 1.4786
 
 MIM_1PF = "sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1"
+CAPACITORS = ("cb", "cr", "cs")
 
 
 # DECKS
@@ -57,54 +58,66 @@ def transfer_deck():
 
 
 def share_deck():
-    """Holds and xin shares from a set of capacitor levels."""
+    """Holds and xin shares of Cb, Cr and Cs, one level at a time on the same devices."""
     lines = header("model shares: hold capacitors and xin")
     lines += [
         "xbias ibias nbias pbias ncas pcas vcmfb vdd 0 bias",
+        "vlevel level 0 1.0",
         "",
         "* PHASES",
-        "* The write switch opens at 150 ns, pre at 200 ns, and the read switch closes 50 ns later,",
-        "* as pre and rd_b do in the line.",
+        "* The write switches open at 150 ns. Each capacitor is then read in turn, 50 ns after pre opens,",
+        "* as rd_b follows pre in the line.",
         "vq_write q_write 0 pwl(0 {vdd} 150n {vdd} 151n 0)",
-        "r_write q_write write 200",
-        "vq_pre q_pre 0 pwl(0 {vdd} 200n {vdd} 201n 0)",
-        "r_pre q_pre pre 200",
-        "vq_read q_read 0 pwl(0 0 250n 0 251n {vdd})",
-        "r_read q_read read 200",
-        "",
-        "* HOLD CAPACITOR WITH ITS WRITE AND READ SWITCHES, XIN WITH THE TRANSFER FOLLOWER",
-        "* Cb, Cr and Cs sit alike between one tgate_hold and one tgate_min, so one copy stands for each.",
-        ".subckt model_node level write pre read vrst nbias vdd vss",
-        "xdwrite write write_en write_enb vdd vss phase_driver",
-        "xdpre pre pre_en pre_enb vdd vss phase_driver",
-        "xdread read read_en read_enb vdd vss phase_driver",
-        "xswrite level cap write_en write_enb vdd vss tgate_hold",
-        f"xcap cap vss {MIM_1PF}",
-        "xspre vrst xin pre_en pre_enb vdd vss tgate_min",
-        "xsread cap xin read_en read_enb vdd vss tgate_min",
-        "xsoff1 vrst xin vss vdd vdd vss tgate_min",
-        "xsoff2 vrst xin vss vdd vdd vss tgate_min",
-        "cwxin xin vss 1.5f",
-        "xf2 xin f2out nbias vdd vss transfer_follower",
-        "cwf2 f2out vss 10f",
-        "xsload f2out load vdd vss vdd vss tgate_hold",
-        f"xcload load vss {MIM_1PF}",
-        ".ends",
+        "vq_pre q_pre 0 pwl(0 {vdd} 200n {vdd} 201n 0 1000n 0 1001n {vdd} 1200n {vdd} 1201n 0 2000n 0 2001n {vdd}"
+        " 2200n {vdd} 2201n 0)",
+        "vq_read_b q_read_b 0 pwl(0 0 250n 0 251n {vdd} 950n {vdd} 951n 0)",
+        "vq_read_r q_read_r 0 pwl(0 0 1250n 0 1251n {vdd} 1950n {vdd} 1951n 0)",
+        "vq_read_s q_read_s 0 pwl(0 0 2250n 0 2251n {vdd} 2950n {vdd} 2951n 0)",
     ]
-    for index, level in enumerate(LEVELS):
-        lines.append(f"vlevel{index} level{index} 0 {level}")
-        lines.append(f"xnode{index} level{index} write pre read vrst nbias vdd 0 model_node")
-
-    control = [".control", "set num_threads=1", "tran 1n 1u 0 2n"]
-    for index in range(len(LEVELS)):
-        control += [
-            f"meas tran held{index} find v(xnode{index}.cap) at=240n",
-            f"meas tran xin{index} find v(xnode{index}.xin) at=990n",
-            f"echo \"held_v = $&held{index}\"",
-            f"echo \"xin_v = $&xin{index}\"",
+    for phase in ("write", "pre", "read_b", "read_r", "read_s"):
+        lines.append(f"r_{phase} q_{phase} {phase} 200")
+    # Each switch has its own driver, as in the channel, because the edge sets the injected charge
+    for phase in ("pre", "read_b", "read_r", "read_s"):
+        lines.append(f"xd{phase} {phase} {phase}_en {phase}_enb vdd 0 phase_driver")
+    for capacitor in CAPACITORS:
+        lines.append(f"xdwrite_{capacitor} write write_{capacitor}_en write_{capacitor}_enb vdd 0 phase_driver")
+    lines += [
+        "",
+        "* CB, CR AND CS AROUND XIN, AS IN THE CHANNEL",
+        "xswb level cb write_cb_en write_cb_enb vdd 0 tgate_hold",
+        "xswr level cr write_cr_en write_cr_enb vdd 0 tgate_hold",
+        "xsws level cs write_cs_en write_cs_enb vdd 0 tgate_hold",
+        f"xcb cb 0 {MIM_1PF}",
+        f"xcr cr 0 {MIM_1PF}",
+        f"xcs cs 0 {MIM_1PF}",
+        "xspre vrst xin pre_en pre_enb vdd 0 tgate_min",
+        "xsrdb cb xin read_b_en read_b_enb vdd 0 tgate_min",
+        "xsrdr cr xin read_r_en read_r_enb vdd 0 tgate_min",
+        "xsrds cs xin read_s_en read_s_enb vdd 0 tgate_min",
+        "cwxin xin 0 1.5f",
+        "xf2 xin f2out nbias vdd 0 transfer_follower",
+        "cwf2 f2out 0 10f",
+        "xsload f2out load vdd 0 vdd 0 tgate_hold",
+        f"xcload load 0 {MIM_1PF}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "* Offsets between the paths are microvolts, below what echo prints",
+        "set numdgt=10",
+        f"foreach level {' '.join(str(level) for level in LEVELS)}",
+        "  alter vlevel dc = $level",
+        "  tran 1n 3u 0 2n",
+    ]
+    for capacitor, start in (("cb", 0), ("cr", 1000), ("cs", 2000)):
+        lines += [
+            f"  meas tran held find v({capacitor}) at={start + 240}n",
+            f"  meas tran shared find v(xin) at={start + 940}n",
+            f"  let held_{capacitor}_v = held",
+            f"  let xin_{capacitor}_v = shared",
+            f"  print held_{capacitor}_v xin_{capacitor}_v",
         ]
-    control += [".endc", ".end", ""]
-    return "\n".join(lines + control)
+    lines += ["end", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def deck_from_bench(title, bench):
@@ -176,11 +189,13 @@ def main(blocks_only):
 
     simulate("transfer", transfer_deck(), ["transfer_done"])
     f1, f2 = read_transfers(folder / "transfer.txt")
-    blocks = simulate("share", share_deck(), ["held_v", "xin_v"])
-    if len(blocks["held_v"]) != len(LEVELS) or len(blocks["xin_v"]) != len(LEVELS):
-        raise ValueError("blocks: a hold or share level is missing")
-    hold = model.Transfer(LEVELS, blocks["held_v"])
-    share = model.Transfer(blocks["held_v"], blocks["xin_v"])
+    names = [f"{kind}_{capacitor}_v" for capacitor in CAPACITORS for kind in ("held", "xin")]
+    blocks = simulate("share", share_deck(), names)
+    if any(len(blocks[name]) != len(LEVELS) for name in names):
+        raise ValueError("share: a hold or share level is missing")
+    holds = {capacitor: model.Transfer(LEVELS, blocks[f"held_{capacitor}_v"]) for capacitor in CAPACITORS}
+    shares = {capacitor: model.Transfer(blocks[f"held_{capacitor}_v"], blocks[f"xin_{capacitor}_v"])
+              for capacitor in CAPACITORS}
 
     stage_run = simulate("stage", deck_from_bench("model stage: CDS core driven by the transfer follower",
                                                   "gain_cds.sp"),
@@ -191,7 +206,9 @@ def main(blocks_only):
     ota_run = simulate("ota", deck_from_bench("model OTA: open-loop gain", "ota.sp"), ["a0_ota_db"])
     ota_gain = 10 ** (ota_run["a0_ota_db"][0] / 20)
 
-    chain = model.Chain(f1=f1, f2=f2, hold=hold, share=share, stage=stage)
+    chain = model.Chain(f1=f1, f2=f2, stage=stage,
+                        **{f"hold_{capacitor}": holds[capacitor] for capacitor in CAPACITORS},
+                        **{f"share_{capacitor}": shares[capacitor] for capacitor in CAPACITORS})
 
     print(f"* block runs at this corner, {time.monotonic() - started:.0f} s")
     for name, value in chain.terms(8).items():
@@ -201,6 +218,8 @@ def main(blocks_only):
     print(f"stage_ratio_loop_g8 = {model.stage_gain(8, cu_over_cf, ota_gain):.5f}")
     for gain in model.GAINS:
         print(f"gain_error_g{gain}_pct = {chain.gain_error_pct(gain):.4f}")
+    for gain in model.GAINS:
+        print(f"offset_g{gain}_mv = {chain.offset(gain) * 1000:.4f}")
 
     # Linearity over each setting's full scale, with the curves kept in the run's folder for records
     rows = ["gain,pixel_step_v,deviation_pct"]

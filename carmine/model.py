@@ -86,38 +86,51 @@ def stage_gain(units, cu_over_cf, ota_gain, input_over_cf=0.0):
 class Chain:
     """Block transfers of one channel at one corner.
 
-    f1, f2: follower DC transfers. hold: level held on Cb, Cr or Cs against the level that drove it, once
-    the sampling or write switch has opened. share: xin, precharged to the reset level, against the
-    level held on the capacitor once its read switch has closed. stage: the CDS stage's gain at each
-    setting, from the bank line to the differential output.
+    f1, f2: follower DC transfers. hold_cb, hold_cr, hold_cs: level held on each capacitor against the level
+    that drove it, once its sampling or write switch has opened. share_cb, share_cr, share_cs: xin, precharged
+    to the reset level, against the level held on that capacitor once its read switch has closed. stage: the
+    CDS stage's gain at each setting, from the bank line to the differential output.
+
+    Both levels of a line pass F1 and Cb; the reset level then goes to Cr and the signal level to Cs, and the
+    stage takes the difference of their two reads.
     """
     f1: Transfer
     f2: Transfer
-    hold: Transfer
-    share: Transfer
+    hold_cb: Transfer
+    share_cb: Transfer
+    hold_cr: Transfer
+    share_cr: Transfer
+    hold_cs: Transfer
+    share_cs: Transfer
     stage: dict = field(default_factory=dict)
 
-    # Nodes of the path in order, and the block that leads to each
-    NODES = ("pixel", "f1", "cb", "xin_copy", "f2_copy", "cr", "xin_read", "line")
-    BLOCKS = ("f1", "hold_cb", "share_copy", "f2_copy", "hold_cr", "share_read", "f2_read")
+    # Nodes of the signal path in order, and the block that leads to each
+    NODES = ("pixel", "f1", "cb", "xin_copy", "f2_copy", "cs", "xin_read", "line")
+    BLOCKS = ("f1", "hold_cb", "share_cb", "f2_copy", "hold_cs", "share_cs", "f2_read")
 
-    def path(self, pixel):
-        """Level at each node of the path for one pixel level."""
+    def path(self, pixel, store="cs"):
+        """Level at each node for one pixel level, stored on Cs (signal) or Cr (reset)."""
+        hold, share = (self.hold_cs, self.share_cs) if store == "cs" else (self.hold_cr, self.share_cr)
         levels = {"pixel": pixel}
         levels["f1"] = self.f1(pixel)
-        levels["cb"] = self.hold(levels["f1"])
-        levels["xin_copy"] = self.share(levels["cb"])
+        levels["cb"] = self.hold_cb(levels["f1"])
+        levels["xin_copy"] = self.share_cb(levels["cb"])
         levels["f2_copy"] = self.f2(levels["xin_copy"])
-        levels["cr"] = self.hold(levels["f2_copy"])
-        levels["xin_read"] = self.share(levels["cr"])
+        levels["cs"] = hold(levels["f2_copy"])
+        levels["xin_read"] = share(levels["cs"])
         levels["line"] = self.f2(levels["xin_read"])
         return {node: float(value) for node, value in levels.items()}
+
+    def output(self, gain, step, reset=RESET_LEVEL):
+        """Differential output step for a pixel step, before the stage's own offset and references."""
+        return self.stage[gain] * (self.path(reset, "cr")["line"] - self.path(reset - step)["line"])
 
     def terms(self, gain, reset=RESET_LEVEL):
         """Each block's slope between the two signal levels of a gain setting, and the stage's gain over n.
 
-        Each slope is taken between the images of the two pixel levels at that block's input, so the
-        product of the terms is the slope of the whole chain.
+        The reset level is the same for both steps, so only the signal path sets the gain. Each slope is
+        taken between the images of the two pixel levels at that block's input, so the product of the terms
+        is the slope of the whole chain.
         """
         if gain not in self.stage:
             raise KeyError(f"no stage gain for setting {gain}")
@@ -128,6 +141,10 @@ class Chain:
             terms[block] = (b[node_out] - a[node_out]) / (b[node_in] - a[node_in])
         terms["stage"] = self.stage[gain] / gain
         return terms
+
+    def offset(self, gain, reset=RESET_LEVEL):
+        """Output of a dark pixel referred to the pixel node, from the difference of the Cr and Cs paths, in V."""
+        return self.output(gain, 0.0, reset) / self.gain(gain)
 
     def gain(self, gain):
         """Chain gain from the pixel node to the differential output, in V/V."""
@@ -142,8 +159,7 @@ class Chain:
         The followers, holds and shares carry the curvature; the stage is linear.
         """
         steps = np.linspace(0.0, FULL_SCALE[gain], points)
-        reference = self.path(reset)["line"]
-        output = np.array([self.stage[gain] * (reference - self.path(reset - step)["line"]) for step in steps])
+        output = np.array([self.output(gain, step, reset) for step in steps])
         fit = np.polyfit(steps, output, 1)
         deviation = output - np.polyval(fit, steps)
         return steps, deviation / OUTPUT_SWING * 100.0

@@ -12,8 +12,12 @@ def linear(slope, offset=0.0):
     return model.Transfer(SWEEP, slope * (SWEEP - 1.2) + 1.2 + offset)
 
 
-def ideal_chain(f1=1.0, f2=1.0, hold=1.0, share=1.0, stage=None):
-    return model.Chain(f1=linear(f1), f2=linear(f2), hold=linear(hold), share=linear(share),
+def ideal_chain(f1=1.0, f2=1.0, hold=1.0, share=1.0, stage=None, reset_store=None):
+    """A chain of linear blocks; reset_store gives Cr its own (hold, share) slopes and offsets."""
+    hold_cr, share_cr = reset_store or ((hold, 0.0), (share, 0.0))
+    return model.Chain(f1=linear(f1), f2=linear(f2), hold_cb=linear(hold), share_cb=linear(share),
+                       hold_cr=linear(*hold_cr), share_cr=linear(*share_cr),
+                       hold_cs=linear(hold), share_cs=linear(share),
                        stage=stage or {gain: float(gain) for gain in model.GAINS})
 
 
@@ -65,7 +69,7 @@ def test_chain_gain_is_the_product_of_its_blocks():
 
 def test_terms_name_each_pass():
     terms = ideal_chain(f1=0.5, f2=0.9).terms(1)
-    assert list(terms) == ["f1", "hold_cb", "share_copy", "f2_copy", "hold_cr", "share_read", "f2_read", "stage"]
+    assert list(terms) == ["f1", "hold_cb", "share_cb", "f2_copy", "hold_cs", "share_cs", "f2_read", "stage"]
     assert terms["f1"] == pytest.approx(0.5)
     assert terms["f2_copy"] == pytest.approx(0.9)
     assert terms["f2_read"] == pytest.approx(0.9)
@@ -76,11 +80,27 @@ def test_stage_gain_twice_too_high_is_seen():
     assert chain.gain_error_pct(8) == pytest.approx(100.0)
 
 
+def chain_of(f1, f2, hold, share, stage):
+    return model.Chain(f1=f1, f2=f2, hold_cb=hold, share_cb=share, hold_cr=hold, share_cr=share,
+                       hold_cs=hold, share_cs=share, stage=stage)
+
+
 def test_offsets_drop_out_of_the_gain():
-    shifted = model.Chain(f1=linear(0.99, 0.02), f2=linear(0.98, -0.03), hold=linear(1.0, -0.004),
-                          share=linear(0.995, 0.01), stage={4: 4.0})
-    plain = model.Chain(f1=linear(0.99), f2=linear(0.98), hold=linear(1.0), share=linear(0.995), stage={4: 4.0})
+    shifted = chain_of(linear(0.99, 0.02), linear(0.98, -0.03), linear(1.0, -0.004), linear(0.995, 0.01), {4: 4.0})
+    plain = chain_of(linear(0.99), linear(0.98), linear(1.0), linear(0.995), {4: 4.0})
     assert shifted.gain(4) == pytest.approx(plain.gain(4), rel=1e-6)
+
+
+def test_gain_follows_cs_not_cr():
+    chain = ideal_chain(reset_store=((0.5, 0.0), (0.5, 0.0)))
+    assert chain.gain(8) == pytest.approx(8.0)
+
+
+def test_offset_from_the_cr_and_cs_paths():
+    # Cr holds 1 mV low: the dark output is the stage gain times -1 mV, referred back by the chain gain.
+    chain = ideal_chain(reset_store=((1.0, -0.001), (1.0, 0.0)))
+    assert chain.offset(8) == pytest.approx(-0.001)
+    assert ideal_chain().offset(8) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_swapped_stage_outputs_give_a_negative_gain():
@@ -107,7 +127,7 @@ def test_square_law_follower_deviation():
     # the residual of t^2 on [0, T] peaks at T^2 / 6 at the ends.
     k = 0.05
     f1 = model.Transfer(SWEEP, SWEEP - k * (1.2 - SWEEP) ** 2)
-    chain = model.Chain(f1=f1, f2=linear(1.0), hold=linear(1.0), share=linear(1.0), stage={1: 1.0})
+    chain = chain_of(f1, linear(1.0), linear(1.0), linear(1.0), {1: 1.0})
     steps, deviation = chain.linearity(1, points=201)
     expected = k * 0.4 ** 2 / 6 / model.OUTPUT_SWING * 100
     assert np.max(np.abs(deviation)) == pytest.approx(expected, rel=0.02)

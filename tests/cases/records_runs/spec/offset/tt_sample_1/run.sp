@@ -1,0 +1,2 @@
+offset: whole channel
+.option seed=1 

@@ -225,12 +225,19 @@ gain rows, which are now met at every corner and crossing):
 
 ## Model
 
-- **Where the chain's gain goes.** The model bench splits the gain-8 chain into its passes. Each follower loses
-  about 0.08 to 0.11% (MODEL_RUN), close to its 56 dB budget line. Each xin share loses 0.51 to 0.68%, against 0.55%
-  in the gain budget, and grows at fast, where the off switches' junctions on xin are largest. Each hold, the level
-  left on Cb, Cr or Cs once its sampling or write switch opens, loses 0.19 to 0.47% to signal-dependent injection,
-  largest at slow. The gain budget gave injection 0.3% for the whole chain, and the two holds take 0.4 to 0.9%.
-  The fixed Cu/Cf of 1.028 returns about 2.6%, so the chain reads within 0.6% at every corner.
+- **Where the chain's gain goes.** The model bench splits the gain-8 chain into its passes (MODEL_RUN). Each
+  follower loses 0.08 to 0.11%, close to its 56 dB budget line. Each xin share loses 0.51 to 0.82%, against 0.55%
+  in the gain budget, most at fast, where the off switches' junctions on xin are largest. Each hold, the level
+  left on Cb or Cs once its sampling or write switch opens, loses 0.15 to 0.48% to signal-dependent injection,
+  most at slow. The gain budget gave injection 0.3% for the whole chain, and the two holds take 0.3 to 1.0%. The
+  fixed Cu/Cf of 1.028 returns about 2.6%, so the chain reads within 0.6% at every corner.
+- **One hold for every capacitor.** The first model bench simulated each capacitor level on its own copy of a
+  hold node, with one copy standing for Cb, Cr and Cs. At the corners it agreed with the transistors within
+  0.07 pp, but under mismatch every level had its own devices, and the `make fpn` record read a gain-8 sigma of
+  0.38%, nearly all from the two hold terms. The bench now holds Cb, Cr and Cs with their own switches and
+  drivers around one xin and one F2, sweeps the level on those same devices, and follows the signal level through
+  Cb and Cs and the reset level through Cb and Cr, as the line does. A shared driver for the three write
+  switches had slowed their edges and raised each hold loss from 0.41 to 0.50% at tt.
 - **DC sweeps under signoff's start-up file.** With `ngbehavior=hsa` a DC sweep of the two followers took 52 s for
   141 points, where a plain ngspice run took 1.3 s. The model sweeps 61 points of 10 mV, and interpolates each
   transfer with a local cubic, which keeps its slope between the points.
