@@ -50,25 +50,24 @@ crossings: all
 	$(PYTHON) -m carmine.crossings
 
 # DATASHEET
-# The table of rows in doc/datasheet.md from the last whole sign-off run, and the curves from runs at typical.
-VALUES := build/signoff/carmine/spec/values.csv build/signoff/cds_core/spec/values.csv
-FIGURES := build/figures
+# The table of rows, the printed figures and the curves in doc/ from the last whole signoff run of the channel
+# (SPEC) and of the core. RUN names that run in the datasheet.
+SPEC := build/signoff/carmine/spec
+CORE_SPEC := build/signoff/cds_core/spec
 
 .PHONY: datasheet figures
 
-datasheet:
+datasheet: figures
 	@test -n "$(RUN)" || { echo 'name the run that made the values: make datasheet RUN="..."'; exit 1; }
-	$(PYTHON) -m carmine.datasheet $(addprefix --values ,$(VALUES)) --run "$(RUN)" --out doc/datasheet.md
-	$(PYTHON) -m carmine.datasheet_runs --spec $(dir $(firstword $(VALUES))) --run "$(RUN)" --out doc/datasheet.md
+	$(PYTHON) -m carmine.datasheet --values $(SPEC)/values.csv --values $(CORE_SPEC)/values.csv --run "$(RUN)" \
+	  --out doc/datasheet.md
+	$(PYTHON) -m carmine.datasheet_runs --spec $(SPEC) --run "$(RUN)" --out doc/datasheet.md
 
-figures: all
-	signoff sim signoff/carmine.toml gain_chain --corner tt --out $(FIGURES)/gain_chain
-	signoff sim signoff/carmine.toml settling --corner tt --out $(FIGURES)/settling
-	signoff sim signoff/carmine.toml noise --corner tt,fast --out $(FIGURES)/noise
-	$(PYTHON) -m carmine.plot_datasheet gain_steps $(FIGURES)/gain_chain/spec/gain_chain/tt/run.log doc/gain_steps_tt.png
-	$(PYTHON) -m carmine.plot_datasheet settling $(FIGURES)/settling/spec/settling/tt/settling.txt doc/settling_g8.png
-	$(PYTHON) -m carmine.plot_datasheet noise doc/noise_events.png tt=$(FIGURES)/noise/spec/noise/tt/command.log \
-	  fast=$(FIGURES)/noise/spec/noise/fast/command.log
+figures:
+	$(PYTHON) -m carmine.plot_datasheet gain_steps $(SPEC)/gain_chain/tt/run.log doc/gain_steps_tt.png
+	$(PYTHON) -m carmine.plot_datasheet settling $(SPEC)/settling/tt/settling.txt doc/settling_g8.png
+	$(PYTHON) -m carmine.plot_datasheet noise doc/noise_events.png tt=$(SPEC)/noise/tt/command.log \
+	  fast=$(SPEC)/noise/fast/command.log
 
 # CHECK
 test: all

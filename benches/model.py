@@ -183,6 +183,21 @@ def read_transfers(path):
 
 # MAIN
 
+def compose(chain, folder):
+    """Print the model's terms, gain errors, offsets and linearity, and keep the curves for records."""
+    lines = [f"loss_{name}_pct = {(1 - value) * 100:.4f}" for name, value in chain.terms(8).items()]
+    lines += [f"gain_error_g{gain}_pct = {chain.gain_error_pct(gain):.4f}" for gain in model.GAINS]
+    lines += [f"offset_g{gain}_mv = {chain.offset(gain) * 1000:.4f}" for gain in model.GAINS]
+    rows = ["gain,pixel_step_v,deviation_pct"]
+    for gain in model.GAINS:
+        steps, deviation = chain.linearity(gain)
+        lines.append(f"inl_g{gain}_pct = {np.max(np.abs(deviation)):.4f}")
+        rows += [f"{gain},{step:.6f},{value:.6f}" for step, value in zip(steps, deviation)]
+    print("\n".join(lines))
+    (folder / "linearity.csv").write_text("\n".join(rows) + "\n")
+    return True
+
+
 def main(blocks_only):
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -211,23 +226,20 @@ def main(blocks_only):
                         **{f"share_{capacitor}": shares[capacitor] for capacitor in CAPACITORS})
 
     print(f"* block runs at this corner, {time.monotonic() - started:.0f} s")
-    for name, value in chain.terms(8).items():
-        print(f"loss_{name}_pct = {(1 - value) * 100:.4f}")
+    low, high = model.signal_levels(8)
+    print(f"f1_gain_error_pct = {(f1.secant(low, high) - 1) * 100:.4f}")
+    print(f"f2_gain_error_pct = {(f2.secant(low, high) - 1) * 100:.4f}")
     print(f"cu_over_cf = {cu_over_cf:.5f}")
     print(f"ota_a0_db = {ota_run['a0_ota_db'][0]:.2f}")
     print(f"stage_ratio_loop_g8 = {model.stage_gain(8, cu_over_cf, ota_gain):.5f}")
-    for gain in model.GAINS:
-        print(f"gain_error_g{gain}_pct = {chain.gain_error_pct(gain):.4f}")
-    for gain in model.GAINS:
-        print(f"offset_g{gain}_mv = {chain.offset(gain) * 1000:.4f}")
 
-    # Linearity over each setting's full scale, with the curves kept in the run's folder for records
-    rows = ["gain,pixel_step_v,deviation_pct"]
-    for gain in model.GAINS:
-        steps, deviation = chain.linearity(gain)
-        print(f"inl_g{gain}_pct = {np.max(np.abs(deviation)):.4f}")
-        rows += [f"{gain},{step:.6f},{value:.6f}" for step, value in zip(steps, deviation)]
-    (folder / "linearity.csv").write_text("\n".join(rows) + "\n")
+    # A block far off its design (a planted fault) can carry a level outside the range its run measured.
+    # The model then predicts nothing, and the gain rows read as not measured.
+    try:
+        composed = compose(chain, folder)
+    except model.OutOfRange as error:
+        print(f"* the model cannot compose the chain: {error}")
+        composed = False
     if blocks_only:
         return
 
@@ -241,7 +253,8 @@ def main(blocks_only):
     for name, seconds in timings.items():
         print(f"* {name} run {seconds:.0f} s")
     print(f"chain_error_g8_pct = {chain_error:.4f}")
-    print(f"gain_g8_delta_pp = {chain.gain_error_pct(8) - chain_error:.4f}")
+    if composed:
+        print(f"gain_g8_delta_pp = {chain.gain_error_pct(8) - chain_error:.4f}")
 
 
 if __name__ == "__main__":

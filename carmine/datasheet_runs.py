@@ -76,7 +76,14 @@ def sequencer_block(spec, run):
     return "\n".join(lines)
 
 
-BLOCKS = {"gains": gains_block, "model": model_block, "sequencer": sequencer_block}
+def curves_block(spec, run):
+    for bench, corner in (("gain_chain", "tt"), ("settling", "tt"), ("noise", "tt"), ("noise", "fast")):
+        if not (Path(spec) / bench / corner).is_dir():
+            raise RunError(f"{spec}: no run of {bench} at {corner} for the curves")
+    return f"The curves below are drawn by `make datasheet` from the `gain_chain`, `settling` and `noise` runs of {run}."
+
+
+BLOCKS = {"gains": gains_block, "curves": curves_block, "model": model_block, "sequencer": sequencer_block}
 
 
 # PAGE

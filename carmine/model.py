@@ -23,6 +23,15 @@ STEP_FRACTIONS = (0.2, 0.8)
 
 # BLOCK TRANSFERS
 
+class OutOfRange(ValueError):
+    """A level outside the range over which a block was measured."""
+
+
+def signal_levels(gain, reset=RESET_LEVEL):
+    """The two pixel levels between which a setting's gain is taken."""
+    return tuple(reset - fraction * FULL_SCALE[gain] for fraction in STEP_FRACTIONS)
+
+
 @dataclass
 class Transfer:
     """A block's large-signal transfer, output against input, from a sweep or a set of runs."""
@@ -44,7 +53,7 @@ class Transfer:
     def __call__(self, level):
         level = np.asarray(level, dtype=float)
         if np.any(level < self.inputs[0]) or np.any(level > self.inputs[-1]):
-            raise ValueError(f"level {level} outside the transfer's range "
+            raise OutOfRange(f"level {level} outside the transfer's range "
                              f"{self.inputs[0]:.3f} to {self.inputs[-1]:.3f} V")
         if self.inputs.size >= 4:
             # A cubic through the nearest points keeps the slope of a smooth curve between samples
@@ -134,7 +143,7 @@ class Chain:
         """
         if gain not in self.stage:
             raise KeyError(f"no stage gain for setting {gain}")
-        low, high = (reset - fraction * FULL_SCALE[gain] for fraction in STEP_FRACTIONS)
+        low, high = signal_levels(gain, reset)
         a, b = self.path(low), self.path(high)
         terms = {}
         for block, node_in, node_out in zip(self.BLOCKS, self.NODES[:-1], self.NODES[1:]):

@@ -463,10 +463,11 @@ def write_fpn(folder, samples, doc):
         "  so at lower gains they weigh more at the pixel node and the dark FPN there may be larger than shown.",
         "- The gain spread comes from block runs composed by the model, not from the transistor chain.",
         "  The bench simulates Cb, Cr and Cs with their own switches around one xin and one F2, over every",
-        "  level on the same devices, and the signal level passes Cb and then Cs. The holds of those two",
-        f"  carry most of the gain-8 spread: the sigma of their sum is {found['hold_sum_sigma_pct']:.3f}%, and that "
-        f"of the gain-8 error without them {found['g8_without_holds_sigma_pct']:.3f}%. The two losses correlate at "
-        f"{found['hold_correlation']:.2f}, and the gain-8 and gain-1 errors at {found['g1_g8_correlation']:.2f}.",
+        "  level on the same devices, and the signal level passes Cb and then Cs. The losses of those two",
+        f"  holds add to a sigma of {found['hold_sum_sigma_pct']:.3f}% at gain 8, against "
+        f"{found['g8_without_holds_sigma_pct']:.3f}% for the gain-8 error",
+        f"  without them. The two losses correlate at {found['hold_correlation']:.2f}, and the gain-8 and gain-1 "
+        f"errors at {found['g1_g8_correlation']:.2f}.",
         "- Sigmas are sample standard deviations over the samples named below.",
         "",
         "## Run",

@@ -19,6 +19,8 @@ def whole_run(spec):
         errors = "".join(f"gain_error_g{gain}_pct = {0.1 * gain + index}\n" for gain in runs.GAINS)
         write_log(spec, "model", corner, errors + f"chain_error_g8_pct = {0.7 + index}\ngain_g8_delta_pp = 0.1\n")
     write_log(spec, "sequencer", "tt", "failures = 0\nunknowns = 0\n")
+    write_log(spec, "gain_chain", "tt", "pixel_step_v = 0.03\n", name="run.log")
+    write_log(spec, "settling", "tt", "error_mv = 0.0002\n", name="run.log")
     write_log(spec, "flow", "tt", "violations = 0\nroute_drc = 0\nantenna = 0\ndrc = 0\n"
                                   "setup_slack_ns = 8.3423\nhold_slack_ns = 0.1417\n")
 
@@ -41,6 +43,7 @@ def test_whole_page(tmp_path):
     assert "| 3 | 1111 | 8 | 0.15 V | 220.5 uV rms | 249.6 uV rms |" in text
     assert "| fast | +2.10% | +2.20% | +2.40% | +2.80% | +2.70% | +0.100 pp |" in text
     assert "| worst hold slack, derated | 0.142 ns |" in text
+    assert "`noise` runs of the run of commit abc." in text
     assert "STALE" not in text
     assert out.read_text() == text
 
@@ -79,3 +82,12 @@ def test_missing_marker_fails(tmp_path):
     with pytest.raises(runs.RunError):
         runs.build(spec, "run", out)
     assert "STALE" in out.read_text()
+
+
+def test_curves_need_their_runs(tmp_path):
+    spec = tmp_path / "spec"
+    whole_run(spec)
+    (spec / "settling" / "tt" / "run.log").unlink()
+    (spec / "settling" / "tt").rmdir()
+    with pytest.raises(runs.RunError):
+        runs.curves_block(spec, "run")

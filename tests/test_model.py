@@ -186,3 +186,15 @@ def test_full_well_at_each_setting():
     capacitance = 20e-15
     assert model.full_well_electrons(1, capacitance) == pytest.approx(0.4 * capacitance / model.ELECTRON)
     assert model.full_well_electrons(8, capacitance) == pytest.approx(0.15 * capacitance / model.ELECTRON)
+
+
+def test_level_outside_the_sweep_is_out_of_range():
+    # A transfer follower 0.2 V off puts Cs above the 1.3 V top of the sweeps
+    chain = chain_of(linear(1.0), linear(1.0, 0.2), linear(1.0), linear(1.0), {8: 8.0})
+    with pytest.raises(model.OutOfRange):
+        chain.path(1.2)
+    assert issubclass(model.OutOfRange, ValueError)
+
+
+def test_signal_levels_of_gain_8():
+    assert model.signal_levels(8) == pytest.approx((1.17, 1.08))

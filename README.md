@@ -94,9 +94,10 @@ extraction and the followers, sampling capacitors, reset device and bias from th
 model bench against the transistor chain, the sequencer's self-checking Icarus bench and reset test, and the
 sequencer through the stock OpenROAD flow, and plants three faults: the CMFB refresh capacitors charged to vss
 (caught by startup_cm), the transfer follower's mirror at minimum length (caught by the model's
-model_transfer_follower_loss) and ph1 and ph2 without their gap (caught by logic_failures). `signoff run signoff/cds_core.toml` checks the drawn core alone: DRC in KLayout and Magic, LVS against
-its schematic, its gain on the extracted layout, and the planted layout fault. While rows stand in
-`signoff/pending` a run ends in SIGNOFF OPEN.
+model_transfer_follower_gain) and ph1 and ph2 without their gap (caught by logic_failures).
+`signoff run signoff/cds_core.toml` checks the drawn core alone: DRC in KLayout and Magic, LVS against its
+schematic, its gain on the extracted layout, and the planted layout fault. While rows stand in `signoff/pending`
+a run ends in SIGNOFF OPEN.
 
 ## Use
 
@@ -104,8 +105,7 @@ its schematic, its gain on the extracted layout, and the planted layout fault. W
 make sim         # frames bench at typical: whole channel from the sequencer, prints each line, writes doc/frames_tt.png
 make crossings   # each block's shortest bench at the corners and crossings, writes doc/crossings.md (not in CI)
 make layout_png  # draws doc/cds_core_layout.png from the core's GDS
-make figures     # the datasheet's curves from gain_chain, settling and noise runs at typical (not in CI)
-make datasheet RUN="..."  # the datasheet's table from the last whole signoff run, naming that run
+make datasheet RUN="..."  # the datasheet's tables and curves from the last whole signoff run, naming that run
 make fpn         # model record: line fixed-pattern noise from block mismatch runs (not in CI)
 make linearity   # model record: linearity over the swing at every gain (not in CI)
 make ptc         # model record: photon transfer curve at each gain (not in CI)

@@ -225,12 +225,13 @@ gain rows, which are now met at every corner and crossing):
 
 ## Model
 
-- **Where the chain's gain goes.** The model bench splits the gain-8 chain into its passes (MODEL_RUN). Each
-  follower loses 0.08 to 0.11%, close to its 56 dB budget line. Each xin share loses 0.51 to 0.82%, against 0.55%
-  in the gain budget, most at fast, where the off switches' junctions on xin are largest. Each hold, the level
-  left on Cb or Cs once its sampling or write switch opens, loses 0.15 to 0.48% to signal-dependent injection,
-  most at slow. The gain budget gave injection 0.3% for the whole chain, and the two holds take 0.3 to 1.0%. The
-  fixed Cu/Cf of 1.028 returns about 2.6%, so the chain reads within 0.6% at every corner.
+- **Where the chain's gain goes.** The model bench splits the gain-8 chain into its passes (the `model` runs at tt,
+  slow and fast of the `.ci/run` named in the README). Each follower loses 0.08 to 0.11%, close to its 56 dB budget
+  line. Each xin share loses 0.51 to 0.82%, against 0.55% in the gain budget, most at fast, where the off switches'
+  junctions on xin are largest. Each hold, the level left on Cb or Cs once its sampling or write switch opens, loses
+  0.15 to 0.48% to signal-dependent injection, most at slow. The gain budget gave injection 0.3% for the whole
+  chain, and the two holds take 0.3 to 1.0%. The fixed Cu/Cf of 1.028 returns about 2.6%, so the chain reads within
+  0.6% at every corner.
 - **One hold for every capacitor.** The first model bench simulated each capacitor level on its own copy of a
   hold node, with one copy standing for Cb, Cr and Cs. At the corners it agreed with the transistors within
   0.07 pp, but under mismatch every level had its own devices, and the `make fpn` record read a gain-8 sigma of
@@ -242,10 +243,12 @@ gain rows, which are now met at every corner and crossing):
   141 points, where a plain ngspice run took 1.3 s. The model sweeps 61 points of 10 mV, and interpolates each
   transfer with a local cubic, which keeps its slope between the points.
 - **A degraded follower.** With the transfer follower's mirror at minimum length (the planted fault
-  transfer_mirror_min_length), the model bench read a loss of 4.05% for each F2 pass at tt, and the model
-  predicted -8.33% at gain 8 against -5.80% on the transistors, 2.5 pp apart. Which of the model's terms
+  transfer_mirror_min_length, in one `signoff sim` of `model` at the three corners on a copy of the tree that
+  introduced the model_transfer_follower_gain row, with the patch applied), F2's gain from its DC transfer reads -4.26% (tt), -10.4% (slow) and +15.4% (fast) against 1.
+  The model predicted -8.68% and -18.9% at gain 8 where the transistors read -5.80% and -16.2%, about 2.8 pp apart,
+  and at fast a level left the range of the block runs, so the model predicted nothing there. Which term
   overstates the loss of a follower with so little loop gain is not traced. The fault is caught by
-  model_transfer_follower_loss, and model_agreement misses as well.
+  model_transfer_follower_gain at every corner, and model_agreement misses as well.
 
 ## Tools
 
