@@ -73,8 +73,19 @@ figures:
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed once all have ended.
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/signoff
+	@for config in $(CONFIGS); do \
+	  ( signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1; \
+	    echo $$? > build/signoff/$$(basename $$config .toml).status ) & \
+	done; wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff/$$name.log; \
+	  [ "$$(cat build/signoff/$$name.status)" = 0 ] || failed=1; \
+	done; exit $$failed
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -202,14 +202,43 @@ def main(blocks_only):
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
 
+    # The transistor chain is the longest run, so it goes on beside the block runs
+    chain_run = None
+    if not blocks_only:
+        steps_mv = [fraction * model.FULL_SCALE[8] * 1000 for fraction in model.STEP_FRACTIONS]
+        chain_run = ngspice.Run(folder, "chain", chain_deck(steps_mv), env={**os.environ, "ROOT": str(ROOT)})
+    try:
+        chain, composed = blocks(folder, started)
+        if chain_run is None:
+            return
+        transistors = figures.read_figures(chain_run.finish(), ["pixel_step_v", "output_v"])
+    finally:
+        if chain_run is not None:
+            chain_run.stop()
+    timings["chain"] = time.monotonic() - started
+
+    pixel_steps, outputs = transistors["pixel_step_v"], transistors["output_v"]
+    if len(pixel_steps) != 2 or len(outputs) != 2:
+        raise ValueError("chain: two steps and two outputs expected")
+    chain_error = ((outputs[1] - outputs[0]) / (pixel_steps[1] - pixel_steps[0]) / 8 - 1) * 100
+
+    for name, seconds in timings.items():
+        print(f"* {name} run {seconds:.0f} s")
+    print(f"chain_error_g8_pct = {chain_error:.4f}")
+    if composed:
+        print(f"gain_g8_delta_pp = {chain.gain_error_pct(8) - chain_error:.4f}")
+
+
+def blocks(folder, started):
+    """Block runs, the model composed from them, and its figures; the chain and whether it composed."""
     simulate("transfer", transfer_deck(), ["transfer_done"])
     f1, f2 = read_transfers(folder / "transfer.txt")
     names = [f"{kind}_{capacitor}_v" for capacitor in CAPACITORS for kind in ("held", "xin")]
-    blocks = simulate("share", share_deck(), names)
-    if any(len(blocks[name]) != len(LEVELS) for name in names):
+    shares_run = simulate("share", share_deck(), names)
+    if any(len(shares_run[name]) != len(LEVELS) for name in names):
         raise ValueError("share: a hold or share level is missing")
-    holds = {capacitor: model.Transfer(LEVELS, blocks[f"held_{capacitor}_v"]) for capacitor in CAPACITORS}
-    shares = {capacitor: model.Transfer(blocks[f"held_{capacitor}_v"], blocks[f"xin_{capacitor}_v"])
+    holds = {capacitor: model.Transfer(LEVELS, shares_run[f"held_{capacitor}_v"]) for capacitor in CAPACITORS}
+    shares = {capacitor: model.Transfer(shares_run[f"held_{capacitor}_v"], shares_run[f"xin_{capacitor}_v"])
               for capacitor in CAPACITORS}
 
     stage_run = simulate("stage", deck_from_bench("model stage: CDS core driven by the transfer follower",
@@ -240,21 +269,7 @@ def main(blocks_only):
     except model.OutOfRange as error:
         print(f"* the model cannot compose the chain: {error}")
         composed = False
-    if blocks_only:
-        return
-
-    steps_mv = [fraction * model.FULL_SCALE[8] * 1000 for fraction in model.STEP_FRACTIONS]
-    transistors = simulate("chain", chain_deck(steps_mv), ["pixel_step_v", "output_v"])
-    pixel_steps, outputs = transistors["pixel_step_v"], transistors["output_v"]
-    if len(pixel_steps) != 2 or len(outputs) != 2:
-        raise ValueError("chain: two steps and two outputs expected")
-    chain_error = ((outputs[1] - outputs[0]) / (pixel_steps[1] - pixel_steps[0]) / 8 - 1) * 100
-
-    for name, seconds in timings.items():
-        print(f"* {name} run {seconds:.0f} s")
-    print(f"chain_error_g8_pct = {chain_error:.4f}")
-    if composed:
-        print(f"gain_g8_delta_pp = {chain.gain_error_pct(8) - chain_error:.4f}")
+    return chain, composed
 
 
 if __name__ == "__main__":

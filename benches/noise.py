@@ -55,7 +55,9 @@ PHASES = ("rst", "samp", "pre", "rd_b", "wr_r", "wr_s", "rd_r", "rd_s", "rd",
 GAIN_GROUPS = {1: ("gain0",), 2: ("gain0", "gain1"), 4: ("gain0", "gain1", "gain2"),
                8: ("gain0", "gain1", "gain2", "gain3")}
 BANK_UNITS = 8
+# The lower gains have no row, and the datasheet quotes them at tt and fast only, where they are run
 LOWER_GAINS = (4, 2, 1)
+LOWER_GAIN_CORNERS = ("tt", "fast")
 
 # Phases high in each configuration besides the gain groups, and the nodes left floating there
 CONFIGURATIONS = {
@@ -311,7 +313,8 @@ def main():
 
     # Lower gains. The reset-level samples and the dark signal samples are those of gain 8;
     # the signal samples at full scale are taken again at each setting's lower pixel level.
-    for gain in LOWER_GAINS:
+    lower_gains = LOWER_GAINS if os.environ.get("SIGNOFF_CORNER") in LOWER_GAIN_CORNERS else ()
+    for gain in lower_gains:
         ph1 = run_name("ph1", gain)
         run(ph1, "ph1", BANK_INTERVAL, gain=gain)
         signals[gain] = signal_levels(gain, figures[ph1]["bank_over_cf"], gain_f2)
@@ -364,10 +367,13 @@ def main():
         print(f"event_ph1_{source}_uv = {noise.refer(variance, 1.0, chain) ** 0.5 * 1e6:.2f}")
     print(f"noise_uv = {totals[8] * 1e6:.2f}")
 
-    print("* gains 4, 2 and 1 share the reset-level samples of gain 8")
-    for gain in LOWER_GAINS:
+    if lower_gains:
+        print("* gains 4, 2 and 1 share the reset-level samples of gain 8")
+    else:
+        print(f"* gains 4, 2 and 1 are run at {' and '.join(LOWER_GAIN_CORNERS)} only")
+    for gain in lower_gains:
         print(f"* gain {gain} worst signal level: Cb {signal_cb[gain]}, Cs {signal_cs[gain]}, ph2 {signal_ph2[gain]}")
-    for gain in LOWER_GAINS:
+    for gain in lower_gains:
         print(f"chain_gain_g{gain} = {chains[gain]:.4f}")
         print(f"bank_over_cf_g{gain} = {figures[run_name('ph1', gain)]['bank_over_cf']:.4f}")
         print(f"full_scale_bank_g{gain}_v = {signals[gain]['full'][1]:.4f}")
