@@ -14,7 +14,7 @@ END = "<!-- end of rows -->"
 CONFIGS = ("signoff/carmine.toml", "signoff/cds_core.toml")
 PENDING = "signoff/pending"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = ("schematic", "layout")
+NETLISTS = ("schematic", "layout", "configured")  # signoff calls a command with no netlist configured
 MODEL_BENCH = "model"
 DIGITS = 4
 
@@ -306,7 +306,7 @@ def read_values(path, rows, corners, measured):
         if unit != row.unit:
             raise DatasheetError(f"{path}:{line}: unit {unit!r} of {name}, and its row gives {row.unit!r}")
         if netlist not in NETLISTS:
-            raise DatasheetError(f"{path}:{line}: netlist {netlist!r} of {name} is neither schematic nor layout")
+            raise DatasheetError(f"{path}:{line}: netlist {netlist!r} of {name} is not one of {', '.join(NETLISTS)}")
         place = match["corner"] + match["crossing"]
         added.setdefault((name, netlist), []).append(Reading(where, place, value))
 
@@ -380,13 +380,13 @@ def table(rows, measured, pending, run):
             continue
         if row.source is None:
             raise DatasheetError(f"row {row.name} has values, and its bench is in no configuration")
-        netlist = "layout" if "layout" in entry.readings else "schematic"
+        netlist = next(name for name in ("layout", "schematic", "configured") if name in entry.readings)
         source = "extracted core" if netlist == "layout" else row.source
         figures = summarize(row, entry.readings[netlist])
         lines.append(f"| {row.name} | {cell(row.about)} | {cell(limit_text(row))} | {number(figures.minimum)} | "
                      f"{figures.typical} | {number(figures.maximum)} | {figures.worst_place} | {source} | "
                      f"{status(row, figures.passed)} |")
-        if len(entry.readings) == 2:
+        if "layout" in entry.readings and "schematic" in entry.readings:
             both.append((row, summarize(row, entry.readings["schematic"]), figures))
     if missing:
         raise DatasheetError("no values for " + ", ".join(missing) + ", and no pending row names them")

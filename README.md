@@ -26,62 +26,63 @@ ph1, where that line is converted.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 2d183d3 (`signoff run` on both
+Every figure below is from one run of `.ci/run` on a clean clone of commit 716933d (`signoff run` on both
 configurations), worst over the tt, slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 105 C) corners unless the row
-names a corner or a crossing. The CDS-gain core (OTA, CMFB, both banks with Cf, the stage switches and their
-drivers) is simulated from its extracted layout (capacitance only) in every row that passes through it, marked
-"extracted core"; the followers, sampling capacitors, reset device and bias are schematics with junction areas and
-estimated wire loads. signoff's own table calls a row "schematic" whenever any of its cells is one. No figure is
-from the model, which is not built yet. The same rows at five more crossings of the specification's ranges are
-in [doc/crossings.md](doc/crossings.md), made by `make crossings` on commit ad44670, whose circuits are those of
-2d183d3.
+names a corner or a crossing. The [datasheet](doc/datasheet.md) gives every row with its minimum, typical and
+maximum, generated from the same run. The CDS-gain core (OTA, CMFB, both banks with Cf, the stage switches and
+their drivers) is simulated from its extracted layout (capacitance only) in every row that passes through it,
+marked "extracted core"; the followers, sampling capacitors, reset device and bias are schematics with junction
+areas and estimated wire loads. signoff's own table calls a row "schematic" whenever any of its cells is one.
+"model" marks figures of the Python model, whose block runs are made in the same bench at the same corner. The
+same rows at five more crossings of the specification's ranges are in [doc/crossings.md](doc/crossings.md), made
+by `make crossings` on commit ad44670, whose circuits are those of 716933d apart from the leaf schematics that
+were redrawn with unchanged netlists.
 
 | Row | Figure | Limit | Corner | Bench | From | Status |
 |---|---|---|---|---|---|---|
 | channel_typical, line error at gain 8 (5 lines) | -0.03 to +0.33% | within 3% | tt | frames | extracted core | met |
 | channel_gain_change, the gain-1 line between gain-8 lines | -0.76% | within 3% | tt | frames | extracted core | met |
-| channel_corners, full scale and 10 mV lines | +0.03 to +0.94% | within 3% | fast | line | extracted core | met |
-| channel_slow_hot (ss, 1.62 V, 105 C) | +0.17 to +0.19% | within 3% | slow, 105 C | line | extracted core | met |
-| channel_fast_low_supply (ff, 1.62 V, 105 C) | -0.75% (10 mV line), -0.53% (full scale) | within 3% | fast, 1.62 V | line | extracted core | met |
+| channel_corners, full scale and 10 mV lines | +0.94% | within 3% | fast | line | extracted core | met |
+| channel_fast_low_supply (ff, 1.62 V, 105 C) | -0.75% | within 3% | fast, 1.62 V | line | extracted core | met |
 | noise_g8 (.noise estimate plus kT/C) | 249.6 uV rms | 300 | fast | noise | extracted core | met |
 | noise_g8_fast_low_supply | 281.2 uV rms | 300 | fast, 1.62 V | noise | extracted core | met |
 | offset_g8, mean and 3 sigma, 24 samples | 1.67 mV | 2 mV | fast | offset | extracted core | met |
 | gain_cds_g1 to g8, against the capacitor ratio | -0.30% | within 1% | slow | gain_cds | extracted core | met |
-| core_gain_g8, the drawn core alone | -0.19% | within 1% | slow | gain_cds (cds_core) | extracted | met |
 | gain_chain_g1 to g8, pixel to output | +1.00% | within 3% | tt | gain_chain | extracted core | met |
-| gain_chain_g8_slow_hot | +0.33% | within 3% | slow, 105 C | gain_chain | extracted core | met |
 | gain_ratio_sigma, gain 8 over gain 1, 24 samples | 0.036% | 0.3% | slow | gain_ratio | extracted core | met |
 | settling_g8, 4 us after rd_s closes | 0.0016 mV | 0.2 mV | slow | settling | extracted core | met |
-| settling_g8_fast_low_supply | 0.071 mV | 0.2 mV | fast, 1.62 V | settling | extracted core | met |
 | nonlinearity_g1 | 0.041% FS | 0.5% FS | tt | linearity | extracted core | met |
 | power | 220.0 uW | 400 uW | tt | power | extracted core | met |
-| pm_pixel, pm_transfer | 81.3, 71.6 deg | 60 deg | fast | stability | schematic | met |
-| pm_amplify, pm_reset | 88.7, 75.8 deg | 60 deg | fast | stability | extracted core | met |
-| pm_common_mode | 84.2 deg | 45 deg | slow | stability | extracted core | met |
+| pm_pixel to pm_common_mode | 71.6 deg (pm_transfer) | 60 deg (45 for CM) | fast | stability | extracted core | met |
 | startup_cm | 17.6 mV | 50 mV | slow | startup | extracted core | met |
-| startup_pixel_follower, startup_transfer_follower | -8.3, -8.8 mV | within 20 mV | slow | startup | schematic | met |
-| startup_cm_slow_hot | -62.8 mV | 50 mV | slow, 105 C | startup | extracted core | missed, pending |
-| follower_a0_pixel, follower_a0_transfer | 63.1, 63.3 dB | 56 dB | fast, slow | follower | schematic | met |
-| follower A0 at the hot crossings | 57.4 dB | 56 dB | fast, 1.62 V | follower | schematic | met |
-| follower_headroom_pixel, _transfer (1.25 V in) | 61.3, 61.1 dB | 56 dB | slow | follower | schematic | met |
-| ota_a0 over 0.532 to 1.168 V | 72.9 dB (71.1 dB at fast, 1.62 V) | 70 dB | slow | ota | schematic | met |
-| ota_tail_margin | 73.0 mV | 50 mV | slow | ota | schematic | met |
+| startup_cm_slow_hot | -62.8 mV | 50 mV | slow, 105 C | startup | extracted core | unmet, pending |
+| model_agreement, model less transistors at gain 8 | +0.043 pp | within 0.2 pp | tt | model | model | met |
+| model_pixel_follower_gain, model_transfer_follower_gain | -0.106, -0.097% | within 0.16% | fast, slow | model | model | met |
+| logic_failures, logic_unknowns | 0, 0 | 0 | | sequencer | RTL | met |
+| flow_violations, routing, DRC and antenna | 0 | 0 | | flow | RTL | met |
+| flow_setup_slack, flow_hold_slack, 5% derate | 8.342, 0.141 ns | 0 ns | | flow | RTL | met |
 | noise_g8_stretch | 249.6 uV rms | 200 | fast | noise | extracted core | missed (stretch) |
 | psrr_stretch, at 100 kHz | 59.7 dB | 50 dB | fast | psrr | extracted core | met (stretch) |
-| model_agreement, logic_*, flow_* | | | | | | not built, pending |
 
-Over the corners and crossings of doc/crossings.md the channel and gain_chain rows read -0.75% to +1.34%, inside
-the 2% spread that the gain budget allows itself. startup_cm_slow_hot stays unmet after three recorded attempts.
-Its bench runs the line phases through the supply ramp, so line 1's pixel is reset at 0.6 V and its conversion
-clips, and at 1.62 V a clipped output pair sits 62 mV below vcm, where no CMFB can move it. doc/design_notes.md
-gives the attempts. With the phases started 1 us after the ramp, as a sequencer held in reset until the supply is
-up would start them, the same crossing read -18 mV in a scratch run of `startup` that the design notes describe.
+Readout noise at the lower gains, printed by the noise bench without a row, is 651, 372 and 258 uV rms at gains
+1, 2 and 4 at tt (798, 446 and 299 uV rms at fast). startup_cm_slow_hot stays unmet after three recorded
+attempts. Its bench runs the line phases through the supply ramp, so line 1's pixel is reset at 0.6 V and its
+conversion clips, and at 1.62 V a clipped output pair sits 62 mV below vcm, where no CMFB can move it.
+doc/design_notes.md gives the attempts. With the phases started 1 us after the ramp, as a sequencer held in reset
+until the supply is up would start them, the same crossing read -18 mV in a scratch run of `startup` that the
+design notes describe, and the datasheet states that power-up condition.
+
+The model's records, too long for CI, are made by `make fpn`, `make linearity` and `make ptc` on commit 808ca30,
+whose circuits and model are those of 716933d: line fixed-pattern noise from 48 mismatch samples
+([doc/fpn.md](doc/fpn.md)), linearity at every gain and corner beside the transistor figure at gain 1
+([doc/linearity.md](doc/linearity.md)), and the photon transfer curve with C_pd measured at the pixel node
+([doc/ptc.md](doc/ptc.md)).
 
 The drawn core passes its own configuration: zero DRC errors in KLayout and in Magic, an LVS match, and the
 planted layout fault caught by LVS (SIGNOFF PASS). The block rows that the design review asked for (switch
-resistance at slow, hold droop at fast, xin capacitance, follower settling and input capacitance, phase-driver
-edges, OTA unity-gain frequency) are all met; `signoff run` prints them. What is not met or not built is listed,
-with its reason, in `signoff/pending`, which `make check` prints.
+resistance at slow, hold droop at fast, xin capacitance, follower gain, headroom, settling and input capacitance,
+phase-driver edges, OTA gain and unity-gain frequency) are all met; the datasheet gives each. What is not met is
+listed, with its reason, in `signoff/pending`, which `make check` prints.
 
 ![layout of the CDS-gain core](doc/cds_core_layout.png)
 
@@ -144,22 +145,25 @@ condition are in the [datasheet](doc/datasheet.md).
 
 Seconds of each bench in the `.ci/run` of the results above, from each run's files (deck written to log closed)
 and summed over its runs, one ngspice thread a run, up to eight at once on an otherwise idle 8-core machine. The
-whole `.ci/run` took 20.6 minutes of wall time, and the benches 131 minutes together, so on two cores it would
-take about 70 minutes. The mismatch benches run two to three times slower than on the first cut's schematic core.
+two configurations run side by side. The whole `.ci/run` took 29.8 minutes of wall time (the channel's benches
+25.9 minutes, its three planted faults 2.7 minutes after them), and the benches 189 minutes together, so on two
+cores it would take about 100 minutes.
 
 | Bench | Runs | Seconds a run | Seconds |
 |---|---|---|---|
-| offset (24 samples at 3 corners) | 72 | 27 | 1941 |
-| gain_ratio (24 samples at 3 corners) | 72 | 25 | 1804 |
-| line (sequencer in d_cosim, 3 corners and 2 crossing rows) | 5 | 315 | 1577 |
-| frames (sequencer in d_cosim) | 1 | 609 | 609 |
-| follower | 5 | 93 | 466 |
-| noise | 4 | 103 | 411 |
-| gain_chain | 4 | 76 | 305 |
-| linearity | 3 | 64 | 191 |
-| stability | 3 | 58 | 174 |
-| gain_cds, settling, psrr, startup, power | 15 | 24 | 366 |
-| xin, ota, driver, hold, tgate | 13 | under 2 | 17 |
+| gain_ratio (24 samples at 3 corners) | 72 | 38 | 2739 |
+| offset (24 samples at 3 corners) | 72 | 31 | 2267 |
+| line (sequencer in d_cosim, 3 corners and 2 crossing rows) | 5 | 383 | 1914 |
+| noise (gains 1 to 8 at tt and fast, gain 8 elsewhere) | 4 | 259 | 1037 |
+| frames (sequencer in d_cosim) | 1 | 734 | 734 |
+| follower | 5 | 115 | 573 |
+| gain_chain | 4 | 104 | 415 |
+| model (block runs with the transistor chain beside them) | 3 | 109 | 328 |
+| linearity | 3 | 96 | 287 |
+| stability | 3 | 83 | 248 |
+| flow (two threads) | 1 | 238 | 238 |
+| gain_cds, settling, startup, psrr, power | 15 | 34 | 516 |
+| xin, ota, driver, sequencer, hold, tgate | 14 | under 2 | 23 |
 
-The drawn core's own configuration (DRC, LVS, extraction, core_gain_g8 at three corners and the layout fault) adds
-about three minutes.
+The drawn core's own configuration (DRC, LVS, extraction, core_gain_g8 at three corners and the layout fault)
+runs beside the channel's and ends within three minutes.

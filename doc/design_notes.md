@@ -232,23 +232,25 @@ gain rows, which are now met at every corner and crossing):
   0.15 to 0.48% to signal-dependent injection, most at slow. The gain budget gave injection 0.3% for the whole
   chain, and the two holds take 0.3 to 1.0%. The fixed Cu/Cf of 1.028 returns about 2.6%, so the chain reads within
   0.6% at every corner.
-- **One hold for every capacitor.** The first model bench simulated each capacitor level on its own copy of a
-  hold node, with one copy standing for Cb, Cr and Cs. At the corners it agreed with the transistors within
-  0.07 pp, but under mismatch every level had its own devices, and the `make fpn` record read a gain-8 sigma of
-  0.38%, nearly all from the two hold terms. The bench now holds Cb, Cr and Cs with their own switches and
-  drivers around one xin and one F2, sweeps the level on those same devices, and follows the signal level through
-  Cb and Cs and the reset level through Cb and Cr, as the line does. A shared driver for the three write
-  switches had slowed their edges and raised each hold loss from 0.41 to 0.50% at tt.
+- **One hold for every capacitor.** The first model bench simulated each capacitor level on its own copy of a hold
+  node, with one copy standing for Cb, Cr and Cs. At the corners it agreed with the transistors within 0.07 pp, but
+  under mismatch every level had its own devices, and a first `make fpn` record (48 samples at tt, on the
+  uncommitted bench) read a gain-8 sigma of 0.38%, nearly all from the two hold terms, against 0.035% in doc/fpn.md
+  now and 0.031% at tt for the transistors' gain-8 to gain-1 ratio. The bench now holds Cb, Cr and Cs with their own
+  switches and drivers around one xin and one F2, sweeps the level on those same devices, and follows the signal
+  level through Cb and Cs and the reset level through Cb and Cr, as the line does. A shared driver for the three
+  write switches had slowed their edges and raised each hold loss from 0.41 to 0.50% at tt (two `signoff sim` runs
+  of `model` at tt while the bench was built).
 - **DC sweeps under signoff's start-up file.** With `ngbehavior=hsa` a DC sweep of the two followers took 52 s for
   141 points, where a plain ngspice run took 1.3 s. The model sweeps 61 points of 10 mV, and interpolates each
   transfer with a local cubic, which keeps its slope between the points.
 - **A degraded follower.** With the transfer follower's mirror at minimum length (the planted fault
   transfer_mirror_min_length, in one `signoff sim` of `model` at the three corners on a copy of the tree that
-  introduced the model_transfer_follower_gain row, with the patch applied), F2's gain from its DC transfer reads -4.26% (tt), -10.4% (slow) and +15.4% (fast) against 1.
-  The model predicted -8.68% and -18.9% at gain 8 where the transistors read -5.80% and -16.2%, about 2.8 pp apart,
-  and at fast a level left the range of the block runs, so the model predicted nothing there. Which term
-  overstates the loss of a follower with so little loop gain is not traced. The fault is caught by
-  model_transfer_follower_gain at every corner, and model_agreement misses as well.
+  introduced the model_transfer_follower_gain row, with the patch applied), F2's gain from its DC transfer reads
+  -4.26% (tt), -10.4% (slow) and +15.4% (fast) against 1. The model predicted -8.68% and -18.9% at gain 8 where the
+  transistors read -5.80% and -16.2%, about 2.8 pp apart, and at fast a level left the range of the block runs, so
+  the model predicted nothing there. Which term overstates the loss of a follower with so little loop gain is not
+  traced. The fault is caught by model_transfer_follower_gain at every corner, and model_agreement misses as well.
 
 ## Tools
 
