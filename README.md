@@ -116,8 +116,9 @@ make check       # what CI runs: netlists, layout, tests, signoff run on every c
 `make` builds the netlists from the xschem schematics into `build/netlist/`, draws the core with Magic into
 `build/layout/cds_core.gds` (the GDS is built, never committed), compiles the sequencer for ngspice's d_cosim into
 `build/sequencer.vvp`, and makes a Python environment in `build/venv` with numpy, scipy, pytest and matplotlib.
-The machine must have ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, the SKY130 kit under
-`$PDK_ROOT` and `signoff`. `.ci/run` installs the plain utilities and runs `make check`.
+The machine must have ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with Yosys and the
+stock flow under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs the plain
+utilities and runs `make check`.
 
 ![output step against pixel step](doc/frames_tt.png)
 
