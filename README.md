@@ -148,7 +148,9 @@ Seconds of each bench in the `.ci/run` of the results above, from each run's fil
 and summed over its runs, one ngspice thread a run, up to eight at once on an otherwise idle 8-core machine. The
 two configurations run side by side. The whole `.ci/run` took 29.8 minutes of wall time (the channel's benches
 25.9 minutes, its three planted faults 2.7 minutes after them), and the benches 189 minutes together, so on two
-cores it would take about 100 minutes.
+cores it would take about 100 minutes. The same check on the two later commits, whose benches are unchanged, took
+33.3 minutes (7d65de0) and 31.2 minutes (a0ebfb9), so the 30-minute aim is not yet met with margin. The last
+minutes of the channel's run hold only the two crossing runs of `line` and one of `noise`.
 
 | Bench | Runs | Seconds a run | Seconds |
 |---|---|---|---|
