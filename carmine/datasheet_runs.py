@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from carmine.figures import read_figures
+from carmine.figures import read_single
 
 GAINS = (1, 2, 4, 8)
 CORNERS = ("tt", "slow", "fast")
@@ -22,13 +22,9 @@ def figures(spec, bench, run, names):
     if not logs:
         raise RunError(f"{folder}: no log of bench {bench} at {run}")
     try:
-        found = read_figures(logs[0].read_text(errors="replace"), names)
+        return read_single(logs[0].read_text(errors="replace"), names)
     except ValueError as error:
         raise RunError(f"{logs[0]}: {error}") from None
-    for name, values in found.items():
-        if len(values) != 1:
-            raise RunError(f"{logs[0]}: {name} is printed {len(values)} times")
-    return {name: values[0] for name, values in found.items()}
 
 
 # BLOCKS

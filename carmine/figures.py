@@ -23,3 +23,12 @@ def read_figures(text, names):
     if missing:
         raise ValueError(f"the log prints no {', '.join(missing)}")
     return found
+
+
+def read_single(text, names):
+    """{name: value} for figures that the log must print exactly once."""
+    found = read_figures(text, names)
+    for name, values in found.items():
+        if len(values) != 1:
+            raise ValueError(f"{name} is printed {len(values)} times")
+    return {name: values[0] for name, values in found.items()}

@@ -133,13 +133,9 @@ def log_text(folder):
 def read_once(folder, names):
     """{name: value} for figures that the run must print exactly once."""
     try:
-        found = figures.read_figures(log_text(folder), names)
+        return figures.read_single(log_text(folder), names)
     except ValueError as error:
         raise RecordError(f"{folder}: {error}") from None
-    for name, values in found.items():
-        if len(values) != 1:
-            raise RecordError(f"{folder}: {name} printed {len(values)} times")
-    return {name: values[0] for name, values in found.items()}
 
 
 def read_list(folder, names):
