@@ -16,6 +16,13 @@ PLATFORM = "sky130hd"
 CORNERS = ("slow_cold", "slow_hot", "fast_cold", "fast_hot")
 THREADS = 2
 
+# Extraction of each view: max RC at the slow libraries for setup, min RC at the fast ones for hold
+PARASITICS = {"slow_cold": "max", "slow_hot": "max", "fast_cold": "min", "fast_hot": "min"}
+RCX_RULES = "sky130A/libs.tech/openlane/rules.openrcx.sky130A.{}.calibre"
+
+# Design rule checks of the timing views, counted over all four
+ELECTRICAL = ("max_slew", "max_capacitance", "max_fanout")
+
 # A stage that runs this long has hung: the flow itself takes a few minutes.
 HANG_SECONDS = 600
 
@@ -64,25 +71,38 @@ def klayout_drc_count(lyrdb_text):
 
 
 def final_results(text):
-    """Routing state, slacks by corner and antenna count from the checks on the routed design."""
+    """Routing state, slacks by corner, electrical and antenna counts from the checks on the routed design."""
     found = {}
     for line in text.splitlines():
         match = RESULT.match(line.strip())
         if match:
             name, corner, value = match.groups()
+            if (name, corner) in found:
+                where = f" at {corner}" if corner else ""
+                raise FlowError(f"the final checks printed {name}{where} twice")
             found[(name, corner)] = value
 
-    def number(name, corner=None):
+    def word(name, corner=None):
         if (name, corner) not in found:
             where = f" at {corner}" if corner else ""
             raise FlowError(f"the final checks printed no {name}{where}")
+        return found[(name, corner)]
+
+    def number(name, corner=None):
+        value = word(name, corner)
         try:
-            value = float(found[(name, corner)])
+            number = float(value)
         except ValueError:
-            raise FlowError(f"{name} is not a number: {found[(name, corner)]!r}") from None
-        if not math.isfinite(value):
-            raise FlowError(f"{name} is not finite: {found[(name, corner)]!r}")
-        return value
+            raise FlowError(f"{name} is not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise FlowError(f"{name} is not finite: {value!r}")
+        return number
+
+    def count(name):
+        value = number(name)
+        if value < 0 or value != int(value):
+            raise FlowError(f"the {name} count is not a count: {value}")
+        return int(value)
 
     if number("routed") != 1:
         raise FlowError("the final design has unrouted nets")
@@ -90,16 +110,35 @@ def final_results(text):
         raise FlowError("check_setup found unconstrained or unclocked paths")
     slacks = {}
     for corner in CORNERS:
+        extraction = word("parasitics", corner)
+        if extraction != PARASITICS[corner]:
+            raise FlowError(f"{corner} was timed on {extraction} RC, not {PARASITICS[corner]} RC")
         for kind in ("setup_slack_ns", "hold_slack_ns"):
             value = number(kind, corner)
             # OpenSTA answers 1e30 where no path is timed
             if abs(value) > 1e6:
                 raise FlowError(f"{kind} at {corner} is {value:g}: no path was timed")
             slacks[(kind, corner)] = value
-    antenna = number("antenna")
-    if antenna < 0 or antenna != int(antenna):
-        raise FlowError(f"the antenna count is not a count: {antenna}")
-    return slacks, int(antenna)
+    counts = {}
+    for name in ELECTRICAL:
+        # OpenSTA answers 1e30 where no limit is set, and then counts nothing
+        limit = number(f"{name}_limit")
+        if not 0 < limit < 1e6:
+            raise FlowError(f"{name} has no limit to count against ({limit:g})")
+        counts[name] = count(name)
+    counts["antenna"] = count("antenna")
+    return slacks, counts
+
+
+def figure_lines(route_drc, drc, slacks, counts):
+    """The printed figures: every violation count, their sum, and the slacks."""
+    lines = [f"violations = {route_drc + drc + sum(counts.values())}", f"route_drc = {route_drc}", f"drc = {drc}"]
+    lines += [f"{name} = {value}" for name, value in counts.items()]
+    for kind in ("setup_slack_ns", "hold_slack_ns"):
+        lines.append(f"{kind} = {min(slacks[(kind, corner)] for corner in CORNERS):.4f}")
+    for (kind, corner), value in sorted(slacks.items()):
+        lines.append(f"{kind.replace('_ns', '')}_{corner}_ns = {value:.4f}")
+    return lines
 
 
 def read(path, what):
@@ -165,12 +204,17 @@ def main():
     results = work / "results" / PLATFORM / DESIGN / "base"
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
-    for name in ("6_final.odb", "6_final.spef"):
-        if not (results / name).is_file():
-            raise FlowError(f"the flow wrote no {name}")
+    if not (results / "6_final.odb").is_file():
+        raise FlowError("the flow wrote no 6_final.odb")
+    rules = {rc: Path(os.environ["PDK_ROOT"], RCX_RULES.format(rc)) for rc in ("min", "max")}
+    for rc, path in rules.items():
+        if not path.is_file():
+            raise FlowError(f"the {rc} RC extraction rules are missing: {path}")
     checks_environment = dict(environment,
                               FINAL_ODB=str(results / "6_final.odb"),
-                              FINAL_SPEF=str(results / "6_final.spef"),
+                              RCX_RULES_MIN=str(rules["min"]),
+                              RCX_RULES_MAX=str(rules["max"]),
+                              PARASITICS_DIR=str(output),
                               SEQUENCER_SDC=str(FLOW / "constraint.sdc"),
                               ANTENNA_REPORT=str(output / "antenna.rpt"))
     run(["openroad", "-exit", "-no_init", "-threads", str(THREADS), str(FLOW / "final_checks.tcl")],
@@ -179,16 +223,9 @@ def main():
     route_drc = route_drc_count(read(reports / "5_route_drc.rpt", "the detailed router's DRC report"),
                                 read(logs / "5_2_route.log", "the detailed routing log"))
     drc = klayout_drc_count(read(reports / "6_drc.lyrdb", "the KLayout DRC report"))
-    slacks, antenna = final_results(read(output / "checks.log", "the final checks' log"))
+    slacks, counts = final_results(read(output / "checks.log", "the final checks' log"))
 
-    print(f"violations = {route_drc + antenna + drc}")
-    print(f"route_drc = {route_drc}")
-    print(f"antenna = {antenna}")
-    print(f"drc = {drc}")
-    for kind in ("setup_slack_ns", "hold_slack_ns"):
-        print(f"{kind} = {min(slacks[(kind, corner)] for corner in CORNERS):.4f}")
-    for (kind, corner), value in sorted(slacks.items()):
-        print(f"{kind.replace('_ns', '')}_{corner}_ns = {value:.4f}")
+    print("\n".join(figure_lines(route_drc, drc, slacks, counts)))
 
 
 if __name__ == "__main__":

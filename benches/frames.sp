@@ -5,22 +5,22 @@ frames: whole channel from the sequencer, lines at gain 8, one at gain 1 between
 .include $ROOT/benches/common/levels.sp
 
 * PHOTODIODE
-* Photocurrent changes only inside the reset phase of each line. The node is a
-* MIM of about 19 fF, which with the follower gate and reset drain makes C_pd.
-* Lines start at 0.5 us + 20 us (k - 1). Line 1 is the first after reset, whose
-* output is not valid; lines 2 to 8 take pixel steps of 0, 20, 50, 100, 150, 100
-* and 50 mV.
-ipd pix 0 pwl(0 0 40.7u 0 40.8u 29.6p 60.7u 29.6p 60.8u 73.9p 80.7u 73.9p
-+ 80.8u 147.9p 100.7u 147.9p 100.8u 221.8p 120.7u 221.8p 120.8u 147.9p
-+ 140.7u 147.9p 140.8u 73.9p)
-xcpd pix 0 sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9 MF=1 m=1
+* Photocurrent changes only inside the reset phase of each line. Lines start at
+* 0.5 us + 20 us (k - 1). Line 1 is the first after reset, whose output is not
+* valid, and calibrates the photocurrent at full scale. Lines 2 to 8 take pixel
+* steps of 0, 20, 50, 100, 150, 100 and 50 mV.
+.include $ROOT/benches/common/pixel.sp
+vphoto photo 0 pwl(0 0.15 20.8u 0.15 20.801u 0 40.8u 0 40.801u 0.02 60.8u 0.02 60.801u 0.05
++ 80.8u 0.05 80.801u 0.1 100.8u 0.1 100.801u 0.15 120.8u 0.15 120.801u 0.1
++ 140.8u 0.1 140.801u 0.05)
+gpd pix 0 photo 0 1.4786n
 
 * SEQUENCER
 * The code is set in the middle of the line before the one it is meant for: gain
 * code 3 (gain 8) for lines 1 to 6, 0 (gain 1) for line 7 alone, and 3 again for
 * line 8. Each line is converted in the next one, at its own gain.
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
-vrstn rst_n 0 pwl(0 0 0.48u 0 0.481u {vdd})
+vrstn rst_n 0 pwl(0 0 0.38u 0 0.381u {vdd})
 vgc0 gc0 0 pwl(0 {vdd} 110u {vdd} 110.001u 0 130u 0 130.001u {vdd})
 vgc1 gc1 0 pwl(0 {vdd} 110u {vdd} 110.001u 0 130u 0 130.001u {vdd})
 .include $ROOT/benches/common/sequencer.sp
@@ -33,8 +33,25 @@ xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(pix) v(samp)
+save v(outp) v(outn) v(pix) v(samp) v(photo)
+
+* PIXEL CALIBRATION
+* Line 1 takes the current that 20.7 fF would need for its step. gpd is then
+* scaled by the step reached, so every later line reaches its named step with
+* 2.5% to spare whatever C_pd is at the corner.
+stop when time > 17u
 tran 5n 174.7u 0 20n
+meas tran cal_reset find v(pix) when v(samp)=0.9 fall=1
+meas tran cal_signal find v(pix) when v(samp)=0.9 fall=2
+meas tran cal_first when v(samp)=0.9 fall=1
+meas tran cal_second when v(samp)=0.9 fall=2
+meas tran cal_named find v(photo) at=10u
+let g_pd = 1.4786n * 1.025 * cal_named / (cal_reset - cal_signal)
+let c_pd_ff = 1.4786n * cal_named * (cal_second - cal_first) / (cal_reset - cal_signal) * 1e15
+echo "c_pd_ff = $&c_pd_ff"
+alter gpd gain = $&g_pd
+delete all
+resume
 let vout_diff = v(outp) - v(outn)
 
 * PIXEL STEPS
@@ -90,7 +107,9 @@ echo "step_check_pct = $&step_check_pct"
 * (leakage into pix) is taken off each lit one. Its level shows the sign: dark
 * reads near -0.6 V and light moves toward +0.6 V.
 let dark = vout[0]
+let full_scale_mv = pixstep[4] * 1000
 echo "dark_v = $&dark"
+echo "full_scale_mv = $&full_scale_mv"
 foreach k 1 2 3 4 6
   let err = ((vout[$k] - dark) / (8 * (pixstep[$k] - pixstep[0])) - 1) * 100
   let pixel_mv = pixstep[$k] * 1000

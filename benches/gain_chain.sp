@@ -5,13 +5,15 @@ gain_chain: whole channel, two pixel steps converted at each gain
 .include $ROOT/benches/common/phases.sp
 
 * PHOTODIODE
-* Line 1 settles the channel from its operating point. Lines 2 to 9 take steps
-* of 20% and 80% of the pixel full scale at gains 1, 1, 2, 2, 4, 4, 8, 8 (0.4,
-* 0.4, 0.3 and 0.15 V), 1.4786 pA a mV. Each line is converted in the next one.
-ipd pix 0 pwl(0 118.3p 40.2u 118.3p 40.3u 473.2p 60.2u 473.2p 60.3u 118.3p
-+ 80.2u 118.3p 80.3u 473.2p 100.2u 473.2p 100.3u 88.7p 120.2u 88.7p 120.3u 354.9p
-+ 140.2u 354.9p 140.3u 44.4p 160.2u 44.4p 160.3u 177.4p)
-xcpd pix 0 sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9 MF=1 m=1
+* Line 1 calibrates the photocurrent and settles the channel from its operating
+* point. Lines 2 to 9 take steps of 20% and 80% of the pixel full scale at gains
+* 1, 1, 2, 2, 4, 4, 8, 8 (0.4, 0.4, 0.3 and 0.15 V). Each line is converted in
+* the next one.
+.include $ROOT/benches/common/pixel.sp
+vphoto photo 0 pwl(0 0.32 20.3u 0.32 20.301u 0.08 40.3u 0.08 40.301u 0.32 60.3u 0.32 60.301u 0.08
++ 80.3u 0.08 80.301u 0.32 100.3u 0.32 100.301u 0.06 120.3u 0.06 120.301u 0.24
++ 140.3u 0.24 140.301u 0.03 160.3u 0.03 160.301u 0.12)
+gpd pix 0 photo 0 1.4786n
 
 * GAIN GROUPS
 * Set inside ph1 of lines 5, 7 and 9, as the sequencer does.
@@ -23,8 +25,25 @@ xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(pix) v(samp)
+save v(outp) v(outn) v(pix) v(samp) v(photo)
+
+* PIXEL CALIBRATION
+* Line 1 takes the current that 20.7 fF would need for its step. gpd is then
+* scaled by the step reached, so every later line reaches its named step with
+* 2.5% to spare whatever C_pd is at the corner.
+stop when time > 16.5u
 tran 5n 193.95u 0 20n
+meas tran cal_reset find v(pix) when v(samp)=0.9 fall=1
+meas tran cal_signal find v(pix) when v(samp)=0.9 fall=2
+meas tran cal_first when v(samp)=0.9 fall=1
+meas tran cal_second when v(samp)=0.9 fall=2
+meas tran cal_named find v(photo) at=10u
+let g_pd = 1.4786n * 1.025 * cal_named / (cal_reset - cal_signal)
+let c_pd_ff = 1.4786n * cal_named * (cal_second - cal_first) / (cal_reset - cal_signal) * 1e15
+echo "c_pd_ff = $&c_pd_ff"
+alter gpd gain = $&g_pd
+delete all
+resume
 let vout_diff = v(outp) - v(outn)
 
 let pixstep = vector(8)
@@ -41,6 +60,10 @@ while k < 9
   let vout[k - 1] = out_valid
   let this_step = pix_reset - pix_signal
   echo "pixel_step_v = $&this_step"
+  let t_named = k * 20u + 10u
+  meas tran named find v(photo) at=$&t_named
+  let reached = (this_step / named - 1) * 100
+  echo "step_reached_pct = $&reached"
   echo "output_v = $&out_valid"
   let k = k + 1
 end

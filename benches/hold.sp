@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 
 * PHASES
 * Logic levels with 1 ns edges behind 200 Ohm, each into its own driver.
-vwr_r wr_r_src 0 pwl(0 0 14.2u 0 14.201u {vdd} 14.95u {vdd} 14.951u 0)
+vwr_r wr_r_src 0 pwl(0 0 14.3u 0 14.301u {vdd} 14.95u {vdd} 14.951u 0)
 vwr_s wr_s_src 0 pwl(0 0 16.2u 0 16.201u {vdd} 16.95u {vdd} 16.951u 0)
 vrd_r rd_r_src 0 pwl(0 0 22.15u 0 22.151u {vdd})
 vrd_s rd_s_src 0 pwl(0 0 24.15u 0 24.151u {vdd})

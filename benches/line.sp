@@ -1,18 +1,23 @@
-line: whole channel from the sequencer, a dark, a full-scale and a 10 mV line at gain 8
+line: whole channel from the sequencer at gain 8, dark, full-scale, 10 mV and over-range lines
 
 .include $ROOT/spice/carmine_channel.spice
 .include $ROOT/benches/common/levels.sp
 
 * PHOTODIODE
-* Line 1 is the first after reset, whose output is not valid. Line 2 is dark,
-* line 3 takes 0.22 nA for 0.15 V over the 14 us interval, and line 4 takes a
-* 10 mV step, the smallest that the gain rows cover.
-ipd pix 0 pwl(0 0 40.7u 0 40.8u 221.8p 60.7u 221.8p 60.8u 14.8p)
-xcpd pix 0 sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9 MF=1 m=1
+* Line 1 is the first after reset, whose output is not valid, and calibrates the
+* photocurrent at full scale. Line 2 is dark, line 3 takes the 0.15 V full scale,
+* line 4 a 10 mV step, the smallest that the gain rows cover, line 5 a 0.5 V
+* over-range step, and line 6 a 35 mV step just after it. Line 5 aims 2% higher,
+* because C_pd grows below the 0.8 V end of the swing and the calibration does not
+* see it.
+.include $ROOT/benches/common/pixel.sp
+vphoto photo 0 pwl(0 0.15 20.8u 0.15 20.801u 0 40.8u 0 40.801u 0.15 60.8u 0.15 60.801u 0.01
++ 80.8u 0.01 80.801u 0.51 100.8u 0.51 100.801u 0.035)
+gpd pix 0 photo 0 1.4786n
 
 * SEQUENCER AT GAIN 8
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
-vrstn rst_n 0 pwl(0 0 0.48u 0 0.481u {vdd})
+vrstn rst_n 0 pwl(0 0 0.38u 0 0.381u {vdd})
 vgc0 gc0 0 {vdd}
 vgc1 gc1 0 {vdd}
 .include $ROOT/benches/common/sequencer.sp
@@ -23,8 +28,25 @@ xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(pix) v(samp)
-tran 5n 94.5u 0 20n
+save v(outp) v(outn) v(pix) v(samp) v(photo)
+
+* PIXEL CALIBRATION
+* Line 1 takes the current that 20.7 fF would need for its step. gpd is then
+* scaled by the step reached, so every later line reaches its named step with
+* 2.5% to spare whatever C_pd is at the corner.
+stop when time > 17u
+tran 5n 134.5u 0 20n
+meas tran cal_reset find v(pix) when v(samp)=0.9 fall=1
+meas tran cal_signal find v(pix) when v(samp)=0.9 fall=2
+meas tran cal_first when v(samp)=0.9 fall=1
+meas tran cal_second when v(samp)=0.9 fall=2
+meas tran cal_named find v(photo) at=10u
+let g_pd = 1.4786n * 1.025 * cal_named / (cal_reset - cal_signal)
+let c_pd_ff = 1.4786n * cal_named * (cal_second - cal_first) / (cal_reset - cal_signal) * 1e15
+echo "c_pd_ff = $&c_pd_ff"
+alter gpd gain = $&g_pd
+delete all
+resume
 let vout_diff = v(outp) - v(outn)
 
 meas tran pix_reset_dark find v(pix) when v(samp)=0.9 fall=3
@@ -33,9 +55,14 @@ meas tran pix_reset find v(pix) when v(samp)=0.9 fall=5
 meas tran pix_signal find v(pix) when v(samp)=0.9 fall=6
 meas tran pix_reset_small find v(pix) when v(samp)=0.9 fall=7
 meas tran pix_signal_small find v(pix) when v(samp)=0.9 fall=8
+meas tran pix_reset_over find v(pix) when v(samp)=0.9 fall=9
+meas tran pix_signal_over find v(pix) when v(samp)=0.9 fall=10
+meas tran pix_reset_after find v(pix) when v(samp)=0.9 fall=11
+meas tran pix_signal_after find v(pix) when v(samp)=0.9 fall=12
 meas tran out_dark find vout_diff at=54.4u
 meas tran out_light find vout_diff at=74.4u
 meas tran out_small find vout_diff at=94.4u
+meas tran out_after find vout_diff at=134.4u
 meas tran outp_light find v(outp) at=74.4u
 meas tran outn_light find v(outn) at=74.4u
 
@@ -44,17 +71,27 @@ meas tran outn_light find v(outn) at=74.4u
 let step_dark = pix_reset_dark - pix_signal_dark
 let step = pix_reset - pix_signal
 let step_small = pix_reset_small - pix_signal_small
+let step_over = pix_reset_over - pix_signal_over
+let step_after = pix_reset_after - pix_signal_after
 let err = ((out_light - out_dark) / (8 * (step - step_dark)) - 1) * 100
 let err_small = ((out_small - out_dark) / (8 * (step_small - step_dark)) - 1) * 100
+let err_after = ((out_after - out_dark) / (8 * (step_after - step_dark)) - 1) * 100
 let cm = (outp_light + outn_light) / 2
 let dark_step_mv = step_dark * 1000
 let step_mv = step * 1000
 let step_small_mv = step_small * 1000
+let light_small_mv = (step_small - step_dark) * 1000
+let step_over_mv = step_over * 1000
+let step_after_mv = step_after * 1000
 echo "line_error_pct = $&err"
 echo "line_error_pct = $&err_small"
+echo "after_overrange_error_pct = $&err_after"
 echo "dark_step_mv = $&dark_step_mv"
-echo "step_mv = $&step_mv"
+echo "full_scale_mv = $&step_mv"
 echo "small_step_mv = $&step_small_mv"
+echo "small_light_step_mv = $&light_small_mv"
+echo "overrange_step_mv = $&step_over_mv"
+echo "after_overrange_step_mv = $&step_after_mv"
 echo "dark_v = $&out_dark"
 echo "out_cm_v = $&cm"
 .endc

@@ -77,6 +77,15 @@ CHANNEL_LINE = f"""{CHANNEL} vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_
 
 # DECKS
 
+def pixel_capacitor(far_plate):
+    """The bench's photodiode capacitor from benches/common/pixel.sp, its far plate on another node."""
+    path = ROOT / "benches" / "common" / "pixel.sp"
+    lines = [line for line in path.read_text().splitlines() if line.startswith("xcpd pix 0 ")]
+    if len(lines) != 1:
+        raise ValueError(f"{path}: expected one 'xcpd pix 0' line, found {len(lines)}")
+    return lines[0].replace("xcpd pix 0 ", f"xcpd pix {far_plate} ", 1)
+
+
 def phase_sources(high):
     lines = []
     for phase in PHASES:
@@ -144,7 +153,7 @@ def deck(name, configuration, gain, pixel_level, bank_level, held_output):
         "* PIXEL",
         "* pix floats on C_pd as in the sampling window. The photodiode reset is not part of",
         "* the figure, so the far plate of C_pd is a noiseless source, used only for the gain.",
-        "xcpd pix pd sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9 MF=1 m=1",
+        pixel_capacitor("pd"),
         "vpd pd 0 dc 0 ac 0",
         f"vaid_pix aid_pix 0 {pixel_level}",
         "laid_pix pix aid_pix 1e14",

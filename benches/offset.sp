@@ -6,7 +6,7 @@ offset: whole channel, one dark conversion at gain 8 over the real 14 us interva
 
 * Dark pixel: no photocurrent, only the junction leakage of the channel. Line 1
 * settles the channel from its operating point, and line 2 is converted in line 3.
-xcpd pix 0 sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9 MF=1 m=1
+.include $ROOT/benches/common/pixel.sp
 
 .include $ROOT/benches/common/gain8.sp
 

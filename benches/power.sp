@@ -4,9 +4,9 @@ power: whole channel over one line at gain 8, reference current included
 .include $ROOT/benches/common/levels.sp
 .include $ROOT/benches/common/phases.sp
 
-* Full-scale pixel at gain 8, so the drivers and amplifiers see a real line.
+* A lit pixel (0.22 nA), so the drivers and amplifiers see a real line.
 ipd pix 0 221.8p
-xcpd pix 0 sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9 MF=1 m=1
+.include $ROOT/benches/common/pixel.sp
 
 .include $ROOT/benches/common/gain8.sp
 

@@ -7,7 +7,7 @@ module sequencer_check;
   localparam int LINE_TICKS = 400;
   localparam int GAIN_TICK = 44;     // gain groups move one clock into ph1
   localparam int PH1_LAST_TICK = 3950 / TICK_NS - 1;
-  localparam int RESET_TICK = 150;   // rst_n falls here in the interrupted line
+  localparam int RELEASE_CLOCKS = 2; // rising edges between the release of rst_n and tick 0
   localparam int RESET_CLOCKS = 6;
   localparam int REPORT_LIMIT = 20;  // mismatch messages printed
 
@@ -16,16 +16,25 @@ module sequencer_check;
   localparam int RD_R = 6, RD_S = 7, RD = 8, PH1E = 9, PH1 = 10, PH2 = 11;
   localparam int PHASES = 12;
 
-  // Codes of the lines before the interrupted one, then of the lines after the reset.
-  // Single-line changes in both directions come first, then the middle codes.
-  localparam int LINES_BEFORE = 16;
-  localparam int LINES_AFTER = 5;
-  logic [1:0] codes_before [LINES_BEFORE];
-  logic [1:0] codes_after [LINES_AFTER];
+  // Gain codes, one a line, in four runs separated by resets. Single-line changes in
+  // both directions come first. Each of the first three runs ends in a line cut short
+  // by a reset: at tick 0, inside ph1, then in the middle of the line. The code that
+  // the cut line holds, the code of the line before it and the code driven through
+  // the reset all differ from the first code after the reset.
+  localparam int LINES_FIRST = 16;
+  localparam int LINES_BETWEEN = 3;
+  localparam int LINES_LAST = 5;
+  localparam int LINES = LINES_FIRST + 2 * LINES_BETWEEN + LINES_LAST + 3;
+  logic [1:0] codes_first [LINES_FIRST];
+  logic [1:0] codes_second [LINES_BETWEEN];
+  logic [1:0] codes_third [LINES_BETWEEN];
+  logic [1:0] codes_last [LINES_LAST];
 
   initial begin
-    codes_before = '{2'd3, 2'd3, 2'd0, 2'd3, 2'd3, 2'd0, 2'd0, 2'd3, 2'd0, 2'd0, 2'd1, 2'd2, 2'd1, 2'd3, 2'd2, 2'd0};
-    codes_after = '{2'd2, 2'd3, 2'd1, 2'd0, 2'd3};
+    codes_first = '{2'd3, 2'd3, 2'd0, 2'd3, 2'd3, 2'd0, 2'd0, 2'd3, 2'd0, 2'd0, 2'd1, 2'd2, 2'd1, 2'd3, 2'd2, 2'd0};
+    codes_second = '{2'd2, 2'd0, 2'd3};
+    codes_third = '{2'd2, 2'd3, 2'd1};
+    codes_last = '{2'd3, 2'd0, 2'd2, 2'd1, 2'd3};
   end
 
   `include "sequencer_dut.svh"
@@ -53,9 +62,9 @@ module sequencer_check;
     high[RST]  = in_window(tick, 0, 1000);
     high[SAMP] = in_window(tick, 1100, 2000) || in_window(tick, 15100, 16000);
     high[PRE]  = in_window(tick, 2050, 2100) || in_window(tick, 4050, 4100)
-              || in_window(tick, 14050, 14150) || in_window(tick, 16100, 16150);
-    high[RD_B] = in_window(tick, 14200, 15000) || in_window(tick, 16200, 17000);
-    high[WR_R] = in_window(tick, 14200, 14950);
+              || in_window(tick, 14050, 14250) || in_window(tick, 16100, 16150);
+    high[RD_B] = in_window(tick, 14300, 15000) || in_window(tick, 16200, 17000);
+    high[WR_R] = in_window(tick, 14300, 14950);
     high[WR_S] = in_window(tick, 16200, 16950);
     high[RD_R] = in_window(tick, 2150, 4000);
     high[RD_S] = in_window(tick, 4150, 14000);
@@ -95,23 +104,34 @@ module sequencer_check;
 
   // REFERENCE MODEL
   // Advanced on the rising edge from rst_n and gain_code, which only change on the
-  // falling edge. The first rising edge with rst_n high starts a line at tick 0.
+  // falling edge. rst_n low clears the model at once. After its release the model
+  // waits RELEASE_CLOCKS rising edges, and the next one starts a line at tick 0.
   int tick = -1;                         // -1 while in reset
   int line = -1;                         // lines since the last reset
+  int release_wait = 0;                  // rising edges seen since the release
   logic [1:0] code_now, code_before;     // captured at tick 0 of this and of the previous line
   logic [PHASES-1:0] expected_phases = '0;
   logic [3:0] expected_gain = 4'b0001;
   logic expected_line_start = 1'b0;
   bit model_started = 0;
 
+  task automatic clear_model();
+    tick = -1;
+    line = -1;
+    release_wait = 0;
+    expected_phases <= '0;
+    expected_gain <= 4'b0001;
+    expected_line_start <= 1'b0;
+  endtask
+
+  always @(negedge rst_n) clear_model();
+
   always @(posedge clk) begin
     model_started <= 1;
     if (!rst_n) begin
-      tick = -1;
-      line = -1;
-      expected_phases <= '0;
-      expected_gain <= 4'b0001;
-      expected_line_start <= 1'b0;
+      clear_model();
+    end else if (release_wait < RELEASE_CLOCKS) begin
+      release_wait++;
     end else begin
       if (tick < 0 || tick == LINE_TICKS - 1) begin
         tick = 0;
@@ -147,44 +167,61 @@ module sequencer_check;
                      expected_line_start, tick, line));
   endtask
 
-  // GAPS BETWEEN PHASES
+  // ASYNCHRONOUS RESET
+  // A fifth of a clock after rst_n falls, well before the next rising edge, every
+  // output must be at its reset level.
+  always @(negedge rst_n) begin
+    if (model_started) begin
+      #(TICK_NS / 5);
+      if (observed !== '0 || gain !== 4'b0001 || line_start !== 1'b0)
+        fail($sformatf("phases %b, gain %b and line_start %b before any clock edge in reset",
+                       observed, gain, line_start));
+    end
+  end
+
+  // D_COSIM WRAPPER
+  // The channel benches run the sequencer through its one-vector wrapper. Its bit
+  // order comes from their netlist, and the wrapper must match the named ports.
+  logic [3:0] wrapper_in;
+  logic [16:0] wrapper_out, wrapper_expected;
+
+  sequencer_cosim wrapper (.in(wrapper_in), .out(wrapper_out));
+
+  `include "sequencer_vectors.svh"
+
+  task automatic compare_wrapper();
+    if (wrapper_out !== wrapper_expected)
+      fail($sformatf("wrapper vector %b, named ports give %b", wrapper_out, wrapper_expected));
+  endtask
+
+  // PHASE PAIRS
   // Pairs that must never be high together and must leave at least one clock low
-  // between the fall of one and the rise of the other:
-  //   ph1 and ph1e against ph2: the OTA reset and the closed loop
-  //   rst, wr_r, wr_s and rd_b against samp: Cb is not disturbed while it samples
-  //   pre against rd_r, rd_s, rd_b and rd: xin is not forced while a capacitor is on it
-  //   rd_r, rd_s and rd_b against each other: one capacitor at a time on xin
-  //   wr_r against wr_s, and each write switch against the read of its own capacitor
+  // between the fall of one and the rise of the other. check_pairs() comes from the
+  // datasheet's table of phases that must not overlap.
+  bit pair_checked [PHASES][PHASES];
+
   task automatic check_gap(input int first, input int second);
+    pair_checked[first][second] = 1;
     if ((observed[first] && observed[second]) || (previous[first] && observed[second])
         || (observed[first] && previous[second]))
       fail($sformatf("no clock between %s and %s", phase_name(first), phase_name(second)));
   endtask
 
-  task automatic check_gaps();
-    check_gap(PH1, PH2);
-    check_gap(PH1E, PH2);
-    check_gap(RST, SAMP);
-    check_gap(WR_R, SAMP);
-    check_gap(WR_S, SAMP);
-    check_gap(RD_B, SAMP);
-    check_gap(PRE, RD_R);
-    check_gap(PRE, RD_S);
-    check_gap(PRE, RD_B);
-    check_gap(PRE, RD);
-    check_gap(RD_R, RD_S);
-    check_gap(RD_B, RD_R);
-    check_gap(RD_B, RD_S);
-    check_gap(WR_R, WR_S);
-    check_gap(WR_R, RD_R);
-    check_gap(WR_S, RD_S);
-  endtask
+  `include "sequencer_pairs.svh"
+
+  function automatic int pairs_checked();
+    int count = 0;
+    for (int first = 0; first < PHASES; first++)
+      for (int second = 0; second < PHASES; second++)
+        if (pair_checked[first][second]) count++;
+    return count;
+  endfunction
 
   // GAIN PER LINE
   // Taken from the codes as driven, apart from the model. The gain held when ph1
   // falls is the code set as the previous line's rst began, and the groups move only
-  // while ph1 is high, outside of reset.
-  logic [1:0] driven_code [LINES_BEFORE + 1 + LINES_AFTER];
+  // while ph1 is high, outside of reset. A ph1 cut short by a reset converts nothing.
+  logic [1:0] driven_code [LINES];
   int driven_line = -1;         // index into driven_code of the line now running
   int first_after_reset = 0;    // index of the first line after the last reset
   int conversions = 0;
@@ -193,7 +230,7 @@ module sequencer_check;
   always @(posedge clk) reset_edge <= !rst_n;
 
   task automatic check_gain();
-    if (previous[PH1] && !observed[PH1]) begin
+    if (previous[PH1] && !observed[PH1] && !reset_edge) begin
       conversions++;
       if (driven_line == first_after_reset) begin
         if (previous_gain !== 4'b0001)
@@ -211,9 +248,12 @@ module sequencer_check;
   // CHECKS ON THE FALLING EDGE
   // One process, so every check sees the previous clock's outputs before they move on.
   always @(negedge clk) begin
-    if (model_started) compare_outputs();
+    if (model_started) begin
+      compare_outputs();
+      compare_wrapper();
+    end
     if (have_previous) begin
-      check_gaps();
+      check_pairs();
       check_gain();
     end
     previous = observed;
@@ -224,36 +264,52 @@ module sequencer_check;
   // STIMULUS
   // Each code is set on the clock before its line's rst and replaced by a decoy on
   // the clock after, so only a capture exactly as rst begins converts the right code.
+  // Through a reset and its release the input holds another code again.
   int expected_conversions = 0;
 
   task automatic run_line(input logic [1:0] code, input int clocks);
     driven_line++;
     driven_code[driven_line] = code;
     gain_code = code;
-    rst_n = 1'b1;
     @(negedge clk);
     gain_code = ~code;
     repeat (clocks - 1) @(negedge clk);
     if (clocks > PH1_LAST_TICK + 1) expected_conversions++;
   endtask
 
-  initial begin
-    $timeformat(-9, 0, " ns", 0);
-    repeat (4) @(negedge clk);
-
-    for (int index = 0; index < LINES_BEFORE; index++) run_line(codes_before[index], LINE_TICKS);
-
-    // Reset in the middle of a line, with a code change pending
-    run_line(2'd3, RESET_TICK);
+  // A line reset on the falling edge inside the given tick, the input then held at
+  // reset_code until the first line after the release
+  task automatic cut_line(input logic [1:0] code, input int last_tick, input logic [1:0] reset_code);
+    run_line(code, last_tick + 1);
     rst_n = 1'b0;
-    gain_code = 2'd2;
+    gain_code = reset_code;
     repeat (RESET_CLOCKS) @(negedge clk);
     first_after_reset = driven_line + 1;
+    rst_n = 1'b1;
+    repeat (RELEASE_CLOCKS) @(negedge clk);
+  endtask
 
-    for (int index = 0; index < LINES_AFTER; index++) run_line(codes_after[index], LINE_TICKS);
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+    rst_n = 1'b0;
+    repeat (4) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (RELEASE_CLOCKS) @(negedge clk);
+
+    for (int index = 0; index < LINES_FIRST; index++) run_line(codes_first[index], LINE_TICKS);
+    cut_line(2'd1, 0, 2'd3);
+
+    for (int index = 0; index < LINES_BETWEEN; index++) run_line(codes_second[index], LINE_TICKS);
+    cut_line(2'd1, 60, 2'd0);
+
+    for (int index = 0; index < LINES_BETWEEN; index++) run_line(codes_third[index], LINE_TICKS);
+    cut_line(2'd2, 150, 2'd0);
+
+    for (int index = 0; index < LINES_LAST; index++) run_line(codes_last[index], LINE_TICKS);
 
     if (conversions != expected_conversions)
       fail($sformatf("%0d conversions seen, expected %0d", conversions, expected_conversions));
+    $display("phase pairs = %0d", pairs_checked());
     $display("failures = %0d", failures);
     $finish;
   end

@@ -1,8 +1,9 @@
 // Sequencer under test and its clock, for the benches that include it. They drive rst_n and gain_code.
 
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n;                // unknown until the bench drives it, as at power-up
   logic [1:0] gain_code;
+  bit clock_enabled = 1'b1;   // the clock stops low once this is cleared
 
   logic rst, samp, pre, rd_b, wr_r, wr_s, rd_r, rd_s, rd, ph1e, ph1, ph2;
   logic [3:0] gain;
@@ -14,4 +15,4 @@
     .gain, .line_start
   );
 
-  always #(TICK_NS / 2) clk = ~clk;
+  always #(TICK_NS / 2) if (clock_enabled || clk) clk = ~clk;

@@ -1,12 +1,15 @@
-// Reset test of the line sequencer: no output may be unknown once reset has been asserted.
+// Reset test of the line sequencer: outputs known and at their reset levels from the assertion of reset on.
 `timescale 1ns / 1ps
 
 module sequencer_reset;
 
   localparam int TICK_NS = 50;
+  localparam int POWER_UP_NS = 100;            // rst_n unknown, clock stopped
+  localparam int STOPPED_NS = 1000;            // rst_n low, clock stopped
   localparam int RESET_CLOCKS = 4;
   localparam int CLOCKS_AFTER = 2 * 400 + 10;  // two whole lines and a few clocks
-  localparam int REPORT_LIMIT = 20;            // clocks with unknowns printed
+  localparam int STOP_CLOCKS = 400 + 60;       // into ph1 of the second line, gain groups loaded
+  localparam int REPORT_LIMIT = 20;            // messages printed
 
   `include "sequencer_dut.svh"
 
@@ -16,38 +19,84 @@ module sequencer_reset;
   logic [16:0] outputs;
   assign outputs = {line_start, gain, ph2, ph1, ph1e, rd, rd_s, rd_r, wr_s, wr_r, rd_b, pre, samp, rst};
 
+  localparam logic [16:0] RESET_LEVELS = {1'b0, 4'b0001, 12'b0};  // every phase low, gain 1
+
   int unknowns = 0;
+  int failures = 0;
   int reported = 0;
 
-  // Outputs are checked from the first clock edge in reset, which must define them
-  // all, to the end of the run.
-  task automatic check_outputs();
+  task automatic report(input string message);
+    if (reported < REPORT_LIMIT) $display("%t: %s", $realtime, message);
+    reported++;
+  endtask
+
+  task automatic check_known();
     int found;
     found = 0;
     for (int index = 0; index < $bits(outputs); index++)
       if ($isunknown(outputs[index])) found++;
-    if (found > 0 && reported < REPORT_LIMIT) begin
-      $display("unknown at %t: outputs %b", $realtime, outputs);
-      reported++;
-    end
+    if (found > 0) report($sformatf("unknown outputs %b", outputs));
     unknowns += found;
+  endtask
+
+  task automatic check_reset_levels(input string when);
+    check_known();
+    if (!$isunknown(outputs) && outputs !== RESET_LEVELS) begin
+      failures++;
+      report($sformatf("outputs %b in reset %s, expected %b", outputs, when, RESET_LEVELS));
+    end
   endtask
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
+
+    // POWER-UP WITH THE CLOCK STOPPED
+    clock_enabled = 1'b0;
+    #POWER_UP_NS rst_n = 1'b0;
+    #1 check_reset_levels("before the first clock edge");
+    #(STOPPED_NS - 1) check_reset_levels("before the first clock edge");
+
+    // RESET WITH THE CLOCK RUNNING
+    clock_enabled = 1'b1;
     repeat (RESET_CLOCKS) begin
       @(negedge clk);
-      check_outputs();
+      check_reset_levels("with the clock running");
     end
 
     rst_n = 1'b1;
     gain_code = 2'd1;
+    repeat (STOP_CLOCKS) begin
+      @(negedge clk);
+      check_known();
+    end
+
+    // ASSERTION WITH THE CLOCK STOPPED
+    // The clock stops low inside ph1 with gain 2 applied, so a reset that waits for an
+    // edge leaves phases high and the groups at gain 2.
+    clock_enabled = 1'b0;
+    #(2 * TICK_NS);
+    if (!(ph1 && gain == 4'b0011)) begin
+      failures++;
+      report($sformatf("ph1 %b and gain %b where the clock stops, expected ph1 high at gain 2", ph1, gain));
+    end
+    rst_n = 1'b0;
+    #1 check_reset_levels("with the clock stopped");
+    #(STOPPED_NS - 1) check_reset_levels("with the clock stopped");
+
+    clock_enabled = 1'b1;
+    repeat (RESET_CLOCKS) begin
+      @(negedge clk);
+      check_reset_levels("with the clock running");
+    end
+
+    rst_n = 1'b1;
     repeat (CLOCKS_AFTER) begin
       @(negedge clk);
-      check_outputs();
+      check_known();
     end
 
     $display("unknowns = %0d", unknowns);
+    $display("failures = %0d", failures);
     $finish;
   end
 

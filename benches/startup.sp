@@ -17,7 +17,7 @@ rrefn refn_s refn 50
 ibias vdd ibias pwl(0 0 2u 10u)
 
 ipd pix 0 0
-xcpd pix 0 sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9 MF=1 m=1
+.include $ROOT/benches/common/pixel.sp
 
 .include $ROOT/benches/common/gain8.sp
 

@@ -27,9 +27,13 @@ REASONS = {
     "startup_cm": "the bench runs the phases through the 2 us supply ramp, so line 1's pixel is reset at 0.6 V and "
                   "its conversion clips, and at 1.62 V the clipped outputs sit at the middle of the rails, 0.79 V; "
                   "kept as the row startup_cm_slow_hot, unmet after three recorded attempts",
-    "follower_headroom_pixel": "the row holds the headroom case where it is tightest, ss, 1.62 V, -40 C; hot, the gain "
-                               "with 1.25 V in (the reset kick, above the 0.8 to 1.2 V range of the gain rows) falls "
-                               "to 53 to 56 dB",
+    "follower_headroom_pixel": "hot, not at -40 C, is where this case is tightest: at 1.62 V the output cascode "
+                               "M4C and the mirror M4 share the 0.37 V above a 1.25 V output, and at 105 C the "
+                               "cascode's Vdsat is 35 to 45 mV higher, so it keeps about 70 mV over it and its "
+                               "gm/gds falls from 46 to 19 (operating points of F2 at slow, slow_hot and "
+                               "fast_low_supply); the channel never takes either follower to 1.25 V, since the "
+                               "highest input is the dark reset level near 1.21 V, and over 0.8 to 1.2 V the same "
+                               "crossings keep 57.4 dB or more; listed, not mended",
     "follower_headroom_transfer": "as for the pixel follower",
 }
 GAIN_ROWS = ("channel_corners", "gain_chain_g1", "gain_chain_g2", "gain_chain_g4", "gain_chain_g8")

@@ -59,16 +59,18 @@ def model_block(spec, run):
 
 def sequencer_block(spec, run):
     logic = figures(spec, "sequencer", "tt", ["failures", "unknowns"])
-    flow = figures(spec, "flow", "tt", ["violations", "route_drc", "antenna", "drc", "setup_slack_ns",
-                                        "hold_slack_ns"])
+    flow = figures(spec, "flow", "tt", ["violations", "route_drc", "antenna", "drc", "max_slew", "max_capacitance",
+                                        "max_fanout", "setup_slack_ns", "hold_slack_ns"])
     lines = [f"From the `sequencer` and `flow` benches in {run}.", "",
              "| Check | Figure |", "|---|---|",
              f"| failures against the reference model | {logic['failures']:.0f} |",
              f"| unknown outputs after reset | {logic['unknowns']:.0f} |",
-             f"| routing, DRC and antenna violations | {flow['violations']:.0f} (routing {flow['route_drc']:.0f}, "
-             f"DRC {flow['drc']:.0f}, antenna {flow['antenna']:.0f}) |",
-             f"| worst setup slack, derated | {flow['setup_slack_ns']:.3f} ns |",
-             f"| worst hold slack, derated | {flow['hold_slack_ns']:.3f} ns |"]
+             f"| routing, DRC, antenna, slew, capacitance and fanout violations | {flow['violations']:.0f} "
+             f"(routing {flow['route_drc']:.0f}, DRC {flow['drc']:.0f}, antenna {flow['antenna']:.0f}, "
+             f"slew {flow['max_slew']:.0f}, capacitance {flow['max_capacitance']:.0f}, "
+             f"fanout {flow['max_fanout']:.0f}) |",
+             f"| worst setup slack, derated, max RC at slow and min RC at fast | {flow['setup_slack_ns']:.3f} ns |",
+             f"| worst hold slack, derated, max RC at slow and min RC at fast | {flow['hold_slack_ns']:.3f} ns |"]
     return "\n".join(lines)
 
 

@@ -296,3 +296,90 @@ second, and the table below holds what that change was checked against.
        OTA gain row. The sequencer must stay in reset until the supply and
        vrst are up, which a run with delayed phases shows reading -18 mV.
      - startup_cm_slow_hot, listed unmet with three recorded attempts
+
+Fourth round
+------------
+
+The built channel was read again at every corner, with runs of its own at the
+hot crossings, and the model, the sequencer and the records were read against
+what their documents say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - The benches sized their photocurrents for 20.7 fF, but the pixel node
+       was about 26 fF at slow, 22.5 fF at tt and 19.5 fF at fast, so
+       ``linearity`` covered 317 mV of the 0.4 V swing at slow and the gain-8
+       full-scale lines reached about 119 mV there.
+     - rows judged short of the level they name
+     - The pixel MIM is 2.75 um (about 20.7 fF at tt in total). Each bench
+       that names a level measures C_pd in its first line and scales its
+       photocurrent, then prints the steps it reached.
+     - pixel_swing_g1, pixel_full_scale_g8, pixel_full_scale_g8_frames,
+       pixel_steps_gain_chain, pixel_small_step, pixel_overrange_step and
+       pixel_after_overrange_step at every corner they run
+   * - R30
+     - The sequencer's reset was synchronous, so with the supply ramping and
+       the clock stopped its flops powered up at random and ph1 and ph2 or
+       rst and samp could be high together.
+     - breaks the power-up condition
+     - rst_n is asserted asynchronously and released through two flops.
+     - logic_unknowns and logic_failures (the reset test with the clock
+       stopped), startup_held_phases
+   * - R31
+     - The bench kept its own list of phases that must not overlap and
+       missed pre against samp; its mid-line reset kept the same gain code;
+       nothing checked the d_cosim wrapper's bit order.
+     - a timing change could pass unseen
+     - The datasheet lists the pairs and the bench reads that table; resets at
+       tick 0, inside ph1 and mid-line with changed codes; the wrapper's vector
+       is compared with the named ports on every clock.
+     - logic_failures
+   * - R32
+     - The hold slack of 0.14 ns at fast came from a nominal-RC extraction,
+       and flow_violations left out slew, capacitance and fanout.
+     - risk to the flow rows
+     - Hold is timed at the fast libraries on a min-RC extraction and setup at
+       the slow ones on max RC; slew, capacitance and fanout are counted
+       against limits set in the constraints.
+     - flow_violations, flow_setup_slack, flow_hold_slack
+   * - R33
+     - After a 0.5 V over-range line at gain 8, a 39 mV line read -2.0% at
+       ff, 1.62 V, 105 C in a frames pattern of the review's own. The
+       ``line`` bench's 35 mV line after a 0.5 V line read -0.86% there but
+       +1.16% at slow, a spread of 2.02%: F2 was still slewing up from the
+       over-range level when pre opened, and the floating xin carried the
+       charge into Cb and then Cr.
+     - risk to the 2% gain spread
+     - pre lasts four clocks before the reset copy, and rd_b and wr_r close
+       at 14.3 us.
+     - line_after_overrange at every corner, with rows of its own at both
+       hot crossings; logic_failures holds the new timing
+   * - R34
+     - startup_cm_slow_hot reads the common mode of a clipped first
+       conversion, which the rails bound, and no row ran the power-up
+       condition that the datasheet gives instead.
+     - a claim without a run
+     - out_of_reach on the row with its three attempts; ``startup_held``
+       runs the sequencer held in reset with its clock stopped until the
+       supply is up.
+     - startup_held_cm, startup_held_pixel_follower and
+       startup_held_transfer_follower at every corner and at ss, 1.62 V,
+       105 C; startup_cm_slow_hot, printed unmet
+   * - R35
+     - The crossings record said that the follower headroom rows sit where
+       the case is tightest, but the hot crossings read 52.7 to 55.3 dB
+       against 61 dB at slow.
+     - a false statement in a record
+     - Listed as misses with their cause: hot, the output cascode keeps about
+       70 mV over its Vdsat at 1.25 V out and 1.62 V. The channel never takes
+       a follower to 1.25 V (the highest input is the dark reset level near
+       1.21 V). Not mended.
+     - ``make crossings``, the follower headroom rows' reason

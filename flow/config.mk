@@ -23,6 +23,10 @@ export DIE_AREA = 0 0 90 90
 export CORE_AREA = 10.12 10.88 79.58 78.88
 export PLACE_DENSITY = 0.5
 
+# CLOCK TREE
+# The fanout limit of the SDC binds the tree's leaves too.
+export CTS_CLUSTER_SIZE = 10
+
 # TIMING REPAIR
 # Input budgets move onto the clock tree once it exists, so timing is repaired
 # after CTS by our own script, which reads the SDC again.

@@ -14,6 +14,11 @@ set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.02 [all_outputs] ;# pF
 
+# FANOUT
+# The library sets slew and capacitance limits but no fanout limit. The flow repairs to
+# this one and the final checks count against it.
+set_max_fanout 10 [current_design]
+
 # PORT BUDGETS
 # rst_n and gain_code come from control registers on clk. They get half a period to cross
 # the chip and no credit for their clock-to-output time. Every phase edge must reach its

@@ -3,7 +3,7 @@
 
 module carmine_sequencer (
   input  logic       clk,
-  input  logic       rst_n,      // synchronous, active low
+  input  logic       rst_n,      // active low, asserted asynchronously
   input  logic [1:0] gain_code,  // 0, 1, 2, 3 for gain 1, 2, 4, 8
   output logic       rst,
   output logic       samp,
@@ -24,6 +24,8 @@ module carmine_sequencer (
   localparam logic [8:0] LAST = 9'd399;       // 400 clocks a line
   localparam logic [8:0] GAIN_LOAD = 9'd44;   // one clock inside ph1
 
+  logic [1:0] release_sync;   // rst_n release, two flops
+  logic       running;
   logic [8:0] count;
   logic [8:0] next_count;
   logic [1:0] gain_exposed;   // code of the line now integrating
@@ -37,11 +39,12 @@ module carmine_sequencer (
     logic in_rd_r, in_rd_s, in_rd, in_ph1e, in_ph1, in_ph2;
     in_rst  = tick < 20;
     in_samp = (tick >= 22 && tick < 40) || (tick >= 302 && tick < 320);
-    // pre is two clocks before the reset copy, because the transfer follower arrives
-    // there from the previous line's signal and must settle before xin floats.
-    in_pre  = tick == 41 || tick == 81 || tick == 281 || tick == 282 || tick == 322;
-    in_rd_b = (tick >= 284 && tick < 300) || (tick >= 324 && tick < 340);
-    in_wr_r = tick >= 284 && tick < 299;
+    // pre is four clocks before the reset copy, because the transfer follower arrives
+    // there from the previous line's signal and must settle before xin floats. After
+    // an over-range line it slews up from below 0.7 V, which takes about 110 ns at slow.
+    in_pre  = tick == 41 || tick == 81 || (tick >= 281 && tick < 285) || tick == 322;
+    in_rd_b = (tick >= 286 && tick < 300) || (tick >= 324 && tick < 340);
+    in_wr_r = tick >= 286 && tick < 299;
     in_wr_s = tick >= 324 && tick < 339;
     in_rd_r = tick >= 43 && tick < 80;
     in_rd_s = tick >= 83 && tick < 280;
@@ -57,11 +60,23 @@ module carmine_sequencer (
     return {code == 2'd3, code >= 2'd2, code >= 2'd1, 1'b1};
   endfunction
 
+  // RESET
+  // rst_n clears every register at once, without a clock edge, so the phases are low
+  // from power-up. Its release reaches the other registers through two flops, so a
+  // release at any time cannot split them, and the first line starts on the third
+  // rising edge that sees rst_n high.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) release_sync <= 2'b00;
+    else release_sync <= {release_sync[0], 1'b1};
+  end
+
+  assign running = release_sync[1];
+
   assign next_count = (count == LAST) ? 9'd0 : count + 9'd1;
 
   // LINE COUNTER AND PHASES
-  always_ff @(posedge clk) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge running) begin
+    if (!running) begin
       count <= LAST;
       {rst, samp, pre, rd_b, wr_r, wr_s, rd_r, rd_s, rd, ph1e, ph1, ph2} <= '0;
       line_start <= 1'b0;
@@ -77,8 +92,8 @@ module carmine_sequencer (
   // that line's rst begins and applied in the ph1 of the next line, where that
   // line is converted. The bank groups move only while ph1 holds the OTA in reset
   // and the transfer follower drives the bank line, so no held charge is disturbed.
-  always_ff @(posedge clk) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge running) begin
+    if (!running) begin
       gain_exposed <= 2'd0;
       gain_converted <= 2'd0;
       gain <= 4'b0001;

@@ -21,7 +21,8 @@ def whole_run(spec):
     write_log(spec, "sequencer", "tt", "failures = 0\nunknowns = 0\n")
     write_log(spec, "gain_chain", "tt", "pixel_step_v = 0.03\n", name="run.log")
     write_log(spec, "settling", "tt", "error_mv = 0.0002\n", name="run.log")
-    write_log(spec, "flow", "tt", "violations = 0\nroute_drc = 0\nantenna = 0\ndrc = 0\n"
+    write_log(spec, "flow", "tt", "violations = 0\nroute_drc = 0\nantenna = 0\ndrc = 0\nmax_slew = 0\n"
+                                  "max_capacitance = 0\nmax_fanout = 0\n"
                                   "setup_slack_ns = 8.3423\nhold_slack_ns = 0.1417\n")
 
 
@@ -42,7 +43,7 @@ def test_whole_page(tmp_path):
     assert "| 0 | 0001 | 1 | 0.4 V | 651.0 uV rms | 798.3 uV rms |" in text
     assert "| 3 | 1111 | 8 | 0.15 V | 220.5 uV rms | 249.6 uV rms |" in text
     assert "| fast | +2.10% | +2.20% | +2.40% | +2.80% | +2.70% | +0.100 pp |" in text
-    assert "| worst hold slack, derated | 0.142 ns |" in text
+    assert "| worst hold slack, derated, max RC at slow and min RC at fast | 0.142 ns |" in text
     assert "`noise` runs of the run of commit abc." in text
     assert "STALE" not in text
     assert out.read_text() == text

@@ -78,17 +78,72 @@ def test_klayout_other_xml():
 
 # FINAL CHECKS
 def test_final_results_known_answers():
-    slacks, antenna = flow.final_results(case("flow_checks.log"))
-    assert antenna == 0
-    assert slacks[("setup_slack_ns", "slow_cold")] == pytest.approx(8.342250681926757)
-    assert slacks[("hold_slack_ns", "fast_cold")] == pytest.approx(0.14146678673358942)
+    slacks, counts = flow.final_results(case("flow_final_checks.log"))
+    assert counts == {"max_slew": 0, "max_capacitance": 0, "max_fanout": 0, "antenna": 0}
+    assert slacks[("setup_slack_ns", "slow_cold")] == pytest.approx(8.366970464402973)
+    assert slacks[("hold_slack_ns", "fast_cold")] == pytest.approx(0.1384858655837403)
     assert min(value for (kind, _), value in slacks.items() if kind == "hold_slack_ns") == \
-        pytest.approx(0.14146678673358942)
+        pytest.approx(0.1384858655837403)
     assert len(slacks) == 2 * len(flow.CORNERS)
 
 
+def test_nominal_rc_checks_fail():
+    with pytest.raises(flow.FlowError, match="no parasitics at slow_cold"):
+        flow.final_results(case("flow_checks.log"))
+
+
+def test_fast_corner_on_nominal_rc_fails():
+    text = case("flow_final_checks.log").replace("result parasitics fast_hot min", "result parasitics fast_hot nom")
+    with pytest.raises(flow.FlowError, match="fast_hot was timed on nom RC, not min RC"):
+        flow.final_results(text)
+
+
+@pytest.mark.parametrize("name, count", [("max_slew", 2), ("max_capacitance", 1), ("max_fanout", 5)])
+def test_electrical_counts(name, count):
+    _, counts = flow.final_results(case(f"flow_checks_{name}.log"))
+    assert counts[name] == count
+    assert sum(counts.values()) == count
+
+
+@pytest.mark.parametrize("name", flow.ELECTRICAL)
+def test_electrical_count_reaches_violations(name):
+    slacks, counts = flow.final_results(case(f"flow_checks_{name}.log"))
+    lines = flow.figure_lines(0, 0, slacks, counts)
+    assert f"violations = {counts[name]}" in lines
+    assert f"{name} = {counts[name]}" in lines
+    assert len({line.split(" = ")[0] for line in lines}) == len(lines)
+
+
+def test_duplicated_result_line_fails():
+    with pytest.raises(flow.FlowError, match="printed hold_slack_ns at fast_cold twice"):
+        flow.final_results(case("flow_checks_duplicate.log"))
+
+
+@pytest.mark.parametrize("name", flow.ELECTRICAL)
+def test_electrical_count_without_limit_fails(name):
+    lines = [line for line in case("flow_final_checks.log").splitlines() if line.startswith(f"result {name}_limit ")]
+    assert len(lines) == 1
+    text = case("flow_final_checks.log").replace(lines[0], f"result {name}_limit 1.0000000150474662e+30")
+    with pytest.raises(flow.FlowError, match=f"{name} has no limit"):
+        flow.final_results(text)
+
+
+@pytest.mark.parametrize("name", flow.ELECTRICAL)
+def test_electrical_count_missing(name):
+    text = case("flow_final_checks.log").replace(f"result {name} 0\n", "")
+    with pytest.raises(flow.FlowError, match=f"printed no {name}$"):
+        flow.final_results(text)
+
+
+@pytest.mark.parametrize("value", ["2.5", "-1", "x"])
+def test_electrical_count_garbled(value):
+    text = case("flow_final_checks.log").replace("result max_fanout 0", f"result max_fanout {value}")
+    with pytest.raises(flow.FlowError):
+        flow.final_results(text)
+
+
 def test_final_results_missing_corner():
-    text = "\n".join(line for line in case("flow_checks.log").splitlines()
+    text = "\n".join(line for line in case("flow_final_checks.log").splitlines()
                      if not line.startswith("result hold_slack_ns fast_hot"))
     with pytest.raises(flow.FlowError, match="no hold_slack_ns at fast_hot"):
         flow.final_results(text)
@@ -96,15 +151,15 @@ def test_final_results_missing_corner():
 
 @pytest.mark.parametrize("value", ["8.34.2", "nan", "inf", "-"])
 def test_final_results_garbled_slack(value):
-    text = case("flow_checks.log").replace("setup_slack_ns slow_hot 8.539569293406307",
-                                           f"setup_slack_ns slow_hot {value}")
+    text = case("flow_final_checks.log").replace("setup_slack_ns slow_hot 8.429528424985392",
+                                                 f"setup_slack_ns slow_hot {value}")
     with pytest.raises(flow.FlowError):
         flow.final_results(text)
 
 
 def test_final_results_untimed_corner():
-    text = case("flow_checks.log").replace("hold_slack_ns slow_cold 0.6148160488071819",
-                                           "hold_slack_ns slow_cold 1e+30")
+    text = case("flow_final_checks.log").replace("hold_slack_ns slow_cold 0.5083653641936855",
+                                                 "hold_slack_ns slow_cold 1e+30")
     with pytest.raises(flow.FlowError, match="no path was timed"):
         flow.final_results(text)
 
@@ -114,13 +169,13 @@ def test_final_results_untimed_corner():
     ("result constrained 1", "unconstrained"),
 ])
 def test_final_results_failed_state(line, message):
-    text = case("flow_checks.log").replace(line, line[:-1] + "0")
+    text = case("flow_final_checks.log").replace(line, line[:-1] + "0")
     with pytest.raises(flow.FlowError, match=message):
         flow.final_results(text)
 
 
 def test_final_results_missing_antenna():
-    text = case("flow_checks.log").replace("result antenna 0", "")
+    text = case("flow_final_checks.log").replace("result antenna 0", "")
     with pytest.raises(flow.FlowError, match="no antenna"):
         flow.final_results(text)
 

@@ -60,19 +60,138 @@ def test_simulator_error_fails_despite_a_zero_count():
         runner.check_log(case("sequencer_error.log"), "failures")
 
 
+# PHASE PAIRS
+
+def test_pairs_from_the_timing_section_only():
+    assert runner.phase_pairs(case("sequencer_timing.md")) == [("rst", "samp"), ("pre", "rd_b"), ("ph1e", "ph2")]
+
+
+def test_datasheet_lists_the_pairs_of_the_circuit():
+    pairs = {frozenset(pair) for pair in runner.phase_pairs((ROOT / "doc" / "datasheet.md").read_text())}
+    required = [("rst", "samp"), ("samp", "pre"), ("samp", "rd_b"), ("pre", "rd_b"), ("pre", "rd_r"),
+                ("pre", "rd_s"), ("rd_b", "rd_r"), ("rd_b", "rd_s"), ("rd_r", "rd_s"), ("wr_r", "wr_s"),
+                ("ph1", "ph2"), ("ph1e", "ph2")]
+    assert {frozenset(pair) for pair in required} <= pairs
+
+
+def timing_with(old, new):
+    text = case("sequencer_timing.md")
+    assert old in text
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| First phase | Second phase | Hazard of an overlap |\n|---|---|---|\n| rst", "| rst", "0 tables"),
+    ("First phase | Second phase | Hazard", "First | Second | Hazard", "0 tables"),
+    ("| pre | rd_b |", "| pre | rd_x |", "unknown phase 'rd_x'"),
+    ("| pre | rd_b |", "| pre | pre |", "paired with itself"),
+    ("| pre | rd_b | pre shorts Cb to vrst |", "| pre | rd_b |", "2 cells"),
+    ("| pre | rd_b | pre shorts Cb to vrst |", "| pre | rd_b | |", "without its hazard"),
+    ("| pre | rd_b |", "| samp | rst |", "listed twice"),
+    ("| Hazard of an overlap |\n|---|---|---|", "| Hazard of an overlap |", "no separator"),
+    ("## Timing", "## Line timing", "0 '## Timing' sections"),
+])
+def test_missing_or_garbled_table_fails(old, new, message):
+    with pytest.raises(runner.BenchError, match=message):
+        runner.phase_pairs(timing_with(old, new))
+
+
+def test_table_without_rows_fails():
+    text = case("sequencer_timing.md")
+    rows = [line for line in text.splitlines() if line.startswith("| rst | samp") or line.startswith("| pre | rd_b")
+            or line.startswith("| ph1e | ph2")]
+    for row in rows:
+        text = text.replace(row + "\n", "")
+    with pytest.raises(runner.BenchError, match="no rows"):
+        runner.phase_pairs(text)
+
+
+def test_pairs_become_checks():
+    include = runner.pairs_include([("rst", "samp"), ("ph1e", "ph2")])
+    assert "check_gap(RST, SAMP);" in include
+    assert "check_gap(PH1E, PH2);" in include
+
+
+# WRAPPER ORDER
+
+def wrapper_netlist():
+    return (ROOT / "benches" / "common" / "sequencer.sp").read_text()
+
+
+def test_wrapper_order_from_the_channel_netlist():
+    inputs, outputs = runner.wrapper_vectors(wrapper_netlist())
+    assert inputs == ["gain_code[1]", "gain_code[0]", "rst_n", "clk"]
+    assert outputs[0] == "line_start" and outputs[-1] == "rst"
+    assert outputs[1:5] == ["gain[3]", "gain[2]", "gain[1]", "gain[0]"]
+    assert len(outputs) == 17
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("d_wr_s d_wr_r", "d_wr_s d_wr_s", "not the 17 ports once each"),
+    ("[d_gc1 d_gc0 d_rst_n d_clk] [d_ls", "[d_gc1 d_gc0 d_rst_n d_clock] [d_ls", "unknown input node 'd_clock'"),
+    ("sequencer d_cosim", "sequencer d_digital", "0 d_cosim models"),
+    ("+ d_wr_s d_wr_r d_rd_b d_pre d_samp d_rst] sequencer", "+ d_wr_s d_wr_r d_rd_b d_pre d_samp d_rst] other",
+     "0 instances"),
+])
+def test_garbled_wrapper_netlist_fails(old, new, message):
+    text = wrapper_netlist()
+    assert old in text
+    with pytest.raises(runner.BenchError, match=message):
+        runner.wrapper_vectors(text.replace(old, new))
+
+
 # WHOLE RUN
 
-def test_runner_prints_both_counts(tmp_path):
+def run_sequencer(tmp_path, *arguments, path=None):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "benches/sequencer.py"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=600)
+    if path is not None:
+        environment["PATH"] = path
+    return subprocess.run([sys.executable, "benches/sequencer.py", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_runner_prints_both_counts(tmp_path):
+    result = run_sequencer(tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["failures = 0", "unknowns = 0"]
 
 
 def test_runner_fails_without_a_simulator(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PATH=str(tmp_path))
-    result = subprocess.run([sys.executable, "benches/sequencer.py"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=600)
+    result = run_sequencer(tmp_path, path=str(tmp_path))
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_pair_added_to_the_table_is_checked(tmp_path):
+    datasheet = (ROOT / "doc" / "datasheet.md").read_text()
+    last = "| ph1e | ph2 |"
+    assert last in datasheet
+    changed = datasheet.replace(last, "| ph2 | rd_s | overlaps on purpose, to be caught |\n" + last)
+    path = tmp_path / "datasheet.md"
+    path.write_text(changed)
+    result = run_sequencer(tmp_path, "--datasheet", str(path))
+    assert result.returncode == 0, result.stderr
+    failures = runner.read_count(result.stdout, "failures")
+    assert failures > 0
+    assert "no clock between ph2 and rd_s" in (tmp_path / "sequencer_check.log").read_text()
+
+
+def test_runner_fails_without_the_table(tmp_path):
+    datasheet = (ROOT / "doc" / "datasheet.md").read_text()
+    path = tmp_path / "datasheet.md"
+    path.write_text(datasheet.replace("| First phase | Second phase | Hazard of an overlap |", "| Phases |"))
+    result = run_sequencer(tmp_path, "--datasheet", str(path))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "tables of phase pairs" in result.stderr
+
+
+def test_wrong_wrapper_order_is_caught(tmp_path):
+    netlist = wrapper_netlist()
+    assert "+ d_wr_s d_wr_r d_rd_b" in netlist
+    path = tmp_path / "sequencer.sp"
+    path.write_text(netlist.replace("+ d_wr_s d_wr_r d_rd_b", "+ d_wr_r d_wr_s d_rd_b"))
+    result = run_sequencer(tmp_path, "--wrapper-netlist", str(path))
+    assert result.returncode == 0, result.stderr
+    assert runner.read_count(result.stdout, "failures") > 0
+    assert "wrapper vector" in (tmp_path / "sequencer_check.log").read_text()

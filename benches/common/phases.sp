@@ -5,11 +5,11 @@ vq_rst q_rst 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 20u 0) r=0
 r_rst q_rst rst 200
 vq_samp q_samp 0 pwl(0 0 1.1u 0 1.101u {vdd} 2u {vdd} 2.001u 0 15.1u 0 15.101u {vdd} 16u {vdd} 16.001u 0 20u 0) r=0
 r_samp q_samp samp 200
-vq_pre q_pre 0 pwl(0 0 2.05u 0 2.051u {vdd} 2.1u {vdd} 2.101u 0 4.05u 0 4.051u {vdd} 4.1u {vdd} 4.101u 0 14.05u 0 14.051u {vdd} 14.15u {vdd} 14.151u 0 16.1u 0 16.101u {vdd} 16.15u {vdd} 16.151u 0 20u 0) r=0
+vq_pre q_pre 0 pwl(0 0 2.05u 0 2.051u {vdd} 2.1u {vdd} 2.101u 0 4.05u 0 4.051u {vdd} 4.1u {vdd} 4.101u 0 14.05u 0 14.051u {vdd} 14.25u {vdd} 14.251u 0 16.1u 0 16.101u {vdd} 16.15u {vdd} 16.151u 0 20u 0) r=0
 r_pre q_pre pre 200
-vq_rd_b q_rd_b 0 pwl(0 0 14.2u 0 14.201u {vdd} 15u {vdd} 15.001u 0 16.2u 0 16.201u {vdd} 17u {vdd} 17.001u 0 20u 0) r=0
+vq_rd_b q_rd_b 0 pwl(0 0 14.3u 0 14.301u {vdd} 15u {vdd} 15.001u 0 16.2u 0 16.201u {vdd} 17u {vdd} 17.001u 0 20u 0) r=0
 r_rd_b q_rd_b rd_b 200
-vq_wr_r q_wr_r 0 pwl(0 0 14.2u 0 14.201u {vdd} 14.95u {vdd} 14.951u 0 20u 0) r=0
+vq_wr_r q_wr_r 0 pwl(0 0 14.3u 0 14.301u {vdd} 14.95u {vdd} 14.951u 0 20u 0) r=0
 r_wr_r q_wr_r wr_r 200
 vq_wr_s q_wr_s 0 pwl(0 0 16.2u 0 16.201u {vdd} 16.95u {vdd} 16.951u 0 20u 0) r=0
 r_wr_s q_wr_s wr_s 200

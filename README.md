@@ -20,7 +20,8 @@ The pixel follower F1 writes each level onto Cb, the transfer follower F2 copies
 and later reads it into the input bank of a fully differential switched-capacitor stage. During ph1 the stage
 stores the OTA offset across its input and feedback capacitors and puts the feedback capacitors' output plates on
 refp and refn, so a dark pixel reads refp - refn = -0.6 V and light moves the output toward +0.6 V. A SystemVerilog
-sequencer (`rtl/carmine_sequencer.sv`) makes the phases on a 20 MHz clock, 400 clocks a line. A gain code belongs
+sequencer (`rtl/carmine_sequencer.sv`) makes the phases on a 20 MHz clock, 400 clocks a line. Its reset acts at
+once and is released on the clock, so every phase stays low while the supply comes up. A gain code belongs
 to the line whose rst follows it. The sequencer captures it as that rst starts and applies it in the next line's
 ph1, where that line is converted.
 

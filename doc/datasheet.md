@@ -22,35 +22,66 @@ runs while line n+1 integrates, so the only dead time is the pixel reset.
 | gain0 to gain3 | input | unit groups of 1, 1, 2 and 4 Cu on the plus bank line (thermometer) |
 | outp, outn | output | 1.2 V differential full scale around vcm, into a 2 pF mux line behind a transmission gate |
 
-The sequencer `carmine_sequencer` has a 20 MHz clock `clk`, a synchronous active-low reset `rst_n`, a two-bit
-`gain_code` (0 to 3 for gains 1, 2, 4 and 8), the twelve phases, `gain[3:0]` and a `line_start` strobe.
+The sequencer `carmine_sequencer` has a 20 MHz clock `clk`, an active-low reset `rst_n` that is asserted
+asynchronously and released through a two-flop synchroniser, a two-bit `gain_code` (0 to 3 for gains 1, 2, 4 and
+8), the twelve phases, `gain[3:0]` and a `line_start` strobe.
 
 ## Timing
 
 A line is 20 us, 400 clocks of 50 ns. Each phase is registered and high on the clocks below (tick 0 is the first
-clock of a line). Phases that must not overlap are separated by at least one clock.
+clock of a line).
 
 | Phase | High on ticks | Time (us) | Action |
 |---|---|---|---|
 | rst | 0 to 19 | 0.0 to 1.0 | pixel reset to vrst |
 | samp | 22 to 39, 302 to 319 | 1.1 to 2.0, 15.1 to 16.0 | Cb takes the reset level, then the signal level; the two falling edges bound the 14 us CDS interval |
-| pre | 41, 81, 281 and 282, 322 | | xin to vrst before each read of a capacitor |
+| pre | 41, 81, 281 to 284, 322 | | xin to vrst before each read of a capacitor |
 | rd_r, rd, ph1, ph1e | 43 to 79, 43 to 78, 43 to 78, 43 to 77 | 2.15 to 4.0 | F2 reads Cr of the previous line into the bank, OTA offset storage, new gain groups from tick 44 |
 | ph2 | 81 to 41 of the next line | 4.05 to 2.1 | loop closed on the held reset charge |
 | rd_s, rd | 83 to 279, 83 to 278 | 4.15 to 14.0 | F2 reads Cs; the output settles within 4 us and is valid until rd opens at 13.95 us |
-| rd_b, wr_r | 284 to 299, 284 to 298 | 14.2 to 15.0 | F2 copies the reset level from Cb to Cr |
+| rd_b, wr_r | 286 to 299, 286 to 298 | 14.3 to 15.0 | F2 copies the reset level from Cb to Cr |
 | rd_b, wr_s | 324 to 339, 324 to 338 | 16.2 to 17.0 | F2 copies the signal level from Cb to Cs |
 
-pre lasts two clocks before the reset copy because F2 arrives there from the previous line's signal and must
-settle before xin floats. Every write switch opens one clock before its read switch.
+pre lasts four clocks before the reset copy because F2 arrives there from the previous line's signal, which an
+over-range line leaves below 0.7 V, and must settle before xin floats. Every write switch opens one clock before its read switch.
+
+The phases of each pair below must never be high together, and at least one low clock must separate the fall of
+one from the rise of the other. The sequencer's self-checking testbench reads this table and checks every pair on
+every clock, so a pair added here is checked.
+
+| First phase | Second phase | Hazard of an overlap |
+|---|---|---|
+| rst | samp | the reset sample misses the reset switch's kick and kT/C, which CDS then cannot cancel |
+| samp | rd_b | F1 drives xin and F2 through Cb while Cb samples |
+| samp | pre | the charge that pre draws from vrst reaches the floating pix through the reset device's well while Cb samples it |
+| pre | rd_b | pre shorts Cb to vrst |
+| pre | rd_r | pre shorts Cr to vrst |
+| pre | rd_s | pre shorts Cs to vrst |
+| pre | rd | F2 drives the bank line toward vrst and moves the output |
+| rd_b | rd_r | Cb and Cr share charge on xin |
+| rd_b | rd_s | Cb and Cs share charge on xin |
+| rd_r | rd_s | Cr and Cs share charge on xin |
+| rd_b | rd | F2 drives Cb's level onto the bank line and moves the output |
+| wr_r | wr_s | F2's output joins Cr to Cs |
+| wr_r | rd_r | Cr joins F2's output to its own input |
+| wr_s | rd_s | Cs joins F2's output to its own input |
+| ph1 | ph2 | the Cf plates short ref+ and ref- to the OTA outputs |
+| ph1e | ph2 | the input shorts discharge Cf and lose the stored offset |
+
+Other pairs need no gap. The write switches share no node with Cb, and each write lies inside an rd_b, which the
+samp and rd_b pair already keeps clear of samp. rd overlaps both ph1 and ph2 by design.
 
 ### Power-up
 
-The sequencer must be held in reset (rst_n low) until vdd and vrst are up and settled. In reset every phase is
-low and the gain groups hold gain 1. The first line after reset converts nothing, and the first valid output is
-that of the second line. A sequencer that runs the phases through the supply ramp resets line 1's pixel at a
-partial vrst, and at 1.62 V and 105 C the clipped first conversion leaves the output common mode 63 mV from vcm
-at the end of line 2 (the startup_cm_slow_hot row below, unmet).
+The sequencer must be held in reset (rst_n low) until vdd and vrst are up and settled. rst_n acts at once, without
+a clock edge, so every phase is low and the gain groups hold gain 1 from power-up, before the clock runs. Its
+release passes a two-flop synchroniser, so the first line starts on the third rising clock edge that sees rst_n
+high. The first line after reset converts nothing, and the first valid output is that of the second line. A
+sequencer that runs the phases through the supply ramp resets line 1's pixel at a partial vrst, and at 1.62 V and
+105 C the clipped first conversion leaves the output common mode 63 mV from vcm at the end of line 2 (the
+startup_cm_slow_hot row below, unmet and out of reach in the circuit). The startup_held rows run the condition
+itself: the sequencer held in reset with its clock stopped until 1 us after a 2 us ramp of the supply and
+references, then running.
 
 ## Gain settings
 
@@ -212,9 +243,11 @@ linearity from the followers' DC transfers. Its records, too long for CI, are in
 
 The sequencer has a self-checking Icarus testbench (`benches/sequencer_check.sv`) around a reference model of the
 line timing written from the timing table above, not from the RTL. It compares every output on every clock over
-22 lines, checks the one-clock gaps between phases that must not overlap, changes the gain code for single lines
-in both directions and resets the sequencer in the middle of a line. A reset test (`benches/sequencer_reset.sv`)
-fails on any unknown output after reset. The stock OpenROAD flow for sky130hd (`flow/`) places and routes it on a
+22 lines, takes the pairs of phases that must not overlap from the table above and checks their one-clock gaps,
+changes the gain code for single lines in both directions, resets the sequencer at tick 0, inside ph1 and in
+mid-line with a changed code, and checks its d_cosim wrapper against the named ports. A reset test
+(`benches/sequencer_reset.sv`) fails on any unknown output or on a phase that is not low in reset, with the clock
+stopped or running. The stock OpenROAD flow for sky130hd (`flow/`) places and routes it on a
 90 x 90 um die and times it with a 5% derate at the ss (1.60 V) and ff (1.95 V) libraries at -40 C, where the flow
 repairs it, and at their hot libraries after routing. KLayout DRC runs with its front-end rules.
 
@@ -230,9 +263,9 @@ From the `sequencer` and `flow` benches in the .ci/run of commit 716933d.
 | worst hold slack, derated | 0.141 ns |
 <!-- end of sequencer -->
 
-The parasitics come from the flow's one extraction corner at all four libraries. No Liberty file of the kit
-matches 1.62 V or 1.98 V, so the slow corner is timed at 1.60 V, which is pessimistic, and the fast one at 1.95 V,
-which is slightly optimistic for hold at 1.98 V.
+The slow libraries are timed on a max-RC extraction and the fast ones on a min-RC extraction, both from the
+kit's OpenRCX rules. No Liberty file of the kit matches 1.62 V or 1.98 V, so the slow corner is timed at 1.60 V,
+which is pessimistic, and the fast one at 1.95 V, which is slightly optimistic for hold at 1.98 V.
 
 ## Changes from the 3.3 V original
 

@@ -111,6 +111,31 @@ gain rows, which are now met at every corner and crossing):
   the full-scale line, -1.00% after a dark one and -0.47% for the full-scale line itself. pre was first also widened before ph1, where it then rose with the
   falling edge of samp and moved the reset sample on Cb by 0.1 mV through vrst, so that one keeps its clock gap.
   `line` keeps its 10 mV line after the full-scale one.
+- **Pixel levels set for one capacitance.** Every bench sized its photocurrent for 20.7 fF (1.4786 pA a mV), but
+  the pixel node was a 2.9 um MIM, which with F1's gate and the reset drain made about 26 fF at slow, 22.5 fF at tt
+  and 19.5 fF at fast. `linearity` therefore covered 317 mV of the 0.4 V swing at slow, and the gain-8 full-scale
+  lines about 119 mV of 150 mV. The MIM is now 2.75 um (benches/common/pixel.sp, 20.5 to 21.1 fF over 0.8 to 1.2 V
+  at tt in the pixel_cap deck), and every bench that names a pixel level sets its photocurrent in its own first
+  line. A VCCS carries the photocurrent, its control source is the step that each line must reach, and line 1
+  integrates the current that 20.7 fF would need. The deck stops after line 1's second sample, scales the VCCS by
+  the step that line reached with 2.5% to spare, and resumes. The measured steps then read +2.3 to +3.7% over their
+  names at tt, slow and fast (`linearity`, `gain_chain`, `line`, `frames` in single `signoff sim` runs while the
+  benches were built), and project rows hold each one within 0 to +5%. The 0.5 V over-range line aims 2% higher,
+  because C_pd grows below the 0.8 V end of the swing, where the calibration does not look.
+- **Small step over leakage.** At fast the 10 mV line read 10.6 mV, because the dark pixel moves 0.45 to 0.59 mV
+  over the interval from leakage. Its row takes the step over the dark line's step, as the gain figures do.
+- **Line after an over-range line.** After a 0.5 V line at gain 8, the 35 mV line of `line` read +1.16% at slow,
+  against +0.25% after a 0.1 V line, and -0.86% at ff, 1.62 V, 105 C, a spread of 2.02% for that line alone. The
+  -2.0% that the review saw at ff, 1.62 V, 105 C in a frames pattern of its own did not come back with this bench
+  (there the memory is only +0.09%), and the memory sits at slow instead. A trace of every pass split it out at the
+  copy onto Cr. F2 reads the over-range level (0.66 V) for 10 us with its tail at 0.07 V and was still slewing
+  when the two-clock pre opened, so the floating xin rose 57 mV (20 mV after a 10 mV line) and rd_b shared that
+  charge into Cb, which lifted the reset level copied onto Cr by 0.31 mV. pre now lasts four clocks (14.05 to
+  14.25 us), and rd_b and wr_r close at 14.3 us, about twice the 110 ns that F2 needs at slow. The line then read
+  +0.43% at slow, +0.26% at tt, +0.72% at fast and -0.77% at ff, 1.62 V, 105 C (runs of a copy of `line` that
+  only adds saved nodes), a spread of 1.49%. The 0.18 to 0.25% left over the control at slow and tt is shared by
+  the copy and F2's read, while the mirror cascode gate pcg still recovers. The case is the row
+  line_after_overrange at every corner, with both hot crossings as rows of their own.
 - **First conversion after the operating point.** `gain_cds` read -196% and then -1.7% at gain 1 because its
   first line started from the operating point, where the switched-capacitor CMFB holds no charge and needs two
   refreshes. Every bench now discards its first line or two, as the channel itself does after reset (the first
@@ -176,7 +201,11 @@ gain rows, which are now met at every corner and crossing):
   Holding the common mode through an overload costs the OTA the gain that its locked 70 dB row needs, so the row
   stays unmet with its best figure. With the phases started 1 us after the ramp, as a sequencer held in reset
   until the supply is up would start them, the same crossing reads -18.2 mV and line 2 holds a valid dark level
-  (a scratch run of `startup` with the phase sources delayed by 3 us). The datasheet must state that condition.
+  (a scratch run of `startup` with the phase sources delayed by 3 us). The datasheet states that condition, and
+  `startup_held` now runs it: the sequencer in d_cosim with rst_n low and its clock stopped until 1 us after the
+  ramp. There the common mode reads -16.2 mV at ss, 1.62 V, 105 C and -0.7 to -16.0 mV at tt, slow and fast, with
+  both followers within 9 mV of their inputs (single `signoff sim` runs at each corner while the bench was built).
+  startup_cm_slow_hot carries its three attempts as out_of_reach.
 - **Slow common-mode start-up with long devices.** L = 4 sources with L = 3 sinks left 413 mV of common-mode error
   after the first line and 45.7 mV after the second, because the refresh charges larger gates on pbias and cmfb.
   L = 3 sources with L = 2 sinks read 9.7 mV at fast in `startup`.
@@ -251,6 +280,22 @@ gain rows, which are now met at every corner and crossing):
   transistors read -5.80% and -16.2%, about 2.8 pp apart, and at fast a level left the range of the block runs, so
   the model predicted nothing there. Which term overstates the loss of a follower with so little loop gain is not
   traced. The fault is caught by model_transfer_follower_gain at every corner, and model_agreement misses as well.
+
+## Sequencer
+
+- **Reset needed a clock.** The synchronous rst_n left every flop unknown until the first clock edge, so while the
+  supply ramps and the clock is not running, ph1 and ph2 or rst and samp could power up high together. rst_n now
+  clears the flops at once and is released through two flops, so the first line starts two clocks later than
+  before; the line and frames benches release it 0.1 us earlier to keep their lines at 0.5 us.
+- **Reference model without the release delay.** The bench's reference model started a line on the first rising
+  edge with rst_n high. It now waits the two edges of the release, and a check 10 ns after rst_n falls catches a
+  reset that waits for a clock.
+- **No falling edge on a declared reset.** An rst_n set in its declaration gives Icarus no falling edge, so the
+  asynchronous flops stayed unknown with the clock stopped (34 unknowns). The testbenches leave rst_n unknown until
+  they drive it, as at power-up.
+- **No fanout limit.** The kit's Liberty sets no fanout limit, so a fanout count judged nothing. The constraints
+  set 10 and clock-tree synthesis clusters at most 10 sinks; before the flow repaired to it, the routed design had
+  five nets over that limit, one of them driving 29 pins.
 
 ## Tools
 
