@@ -18,12 +18,14 @@ from carmine import figures, model
 CONFIG = Path("signoff/carmine.toml")
 RECORDS = Path("build/records")
 SIGNOFF_CORNERS = ("tt", "slow", "fast")
-JOBS = 3
+# Each run of a bench is one ngspice process, and the block-only model bench runs its decks one at a time
+JOBS = 6
 
 FPN_SAMPLES = 48
 PTC_SAMPLES = 12  # when the fpn record's runs are not there
 SIGNAL_FRACTIONS = (("dark", 0.0), ("half", 0.5), ("full", 1.0))
-PIXEL_LEVELS = (1.2, 1.1, 1.0, 0.9, 0.8)  # V, as the pixel_cap deck sets them
+PIXEL_LEVELS = (1.2, 1.15, 1.1, 1.05, 1.0, 0.9, 0.8)  # V, as the pixel_cap deck sets them
+RESET_LEVEL = 1.2  # V, vrst
 LEVEL_TOLERANCE = 0.01  # V
 
 
@@ -34,7 +36,8 @@ class RecordError(Exception):
 # CONFIGURATION
 
 def records_config(project_config=CONFIG):
-    """The project's configuration plus the block-only model bench and the pixel node deck."""
+    """The project's configuration plus the block-only model bench, with and without its noise runs, and the
+    pixel node deck."""
     with open(project_config, "rb") as handle:
         benches = {bench["name"]: bench for bench in tomllib.load(handle).get("bench", [])}
     if "model" not in benches or "cell" not in benches["model"]:
@@ -46,6 +49,12 @@ def records_config(project_config=CONFIG):
         "[[bench]]",
         'name = "model_blocks"',
         'command = "build/venv/bin/python benches/model.py --blocks"',
+        f"cell = [{cells}]",
+        f"minutes = {benches['model'].get('minutes', 20)}",
+        "",
+        "[[bench]]",
+        'name = "model_noise"',
+        'command = "build/venv/bin/python benches/model.py --blocks --noise"',
         f"cell = [{cells}]",
         f"minutes = {benches['model'].get('minutes', 20)}",
         "",
@@ -68,12 +77,29 @@ def write_config(folder):
     return path
 
 
+# The pages that the records write. One commit makes all three records, so a record's own pages, written and
+# not yet committed, do not count as a change to the tree.
+RECORD_PAGES = tuple(f"doc/{name}.{kind}" for name in ("fpn", "linearity", "ptc") for kind in ("md", "png"))
+
+
 def tree_state():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True)
+    """The commit that the tree holds; a tree with uncommitted changes other than the record pages is refused."""
+    commit = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all"], capture_output=True, text=True)
     if commit.returncode != 0 or status.returncode != 0 or not commit.stdout.strip():
         raise RecordError("git could not name the tree")
-    return commit.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
+    changed = [line[3:] for line in status.stdout.splitlines() if line[3:] not in RECORD_PAGES]
+    if changed:
+        raise RecordError(f"the tree has uncommitted changes ({', '.join(changed[:5])}); a record runs on a commit")
+    return commit.stdout.strip()
+
+
+def check_commit(state):
+    """A record is written by the commit that made its runs."""
+    commit = tree_state()
+    if commit != state["commit"]:
+        raise RecordError(f"the runs were made on commit {state['commit']} and the tree now holds {commit}")
+    return commit
 
 
 # RUNS
@@ -92,8 +118,8 @@ def simulate(config, benches, out, corners, samples=None):
     return {"command": " ".join(command), "seconds": round(time.monotonic() - started)}
 
 
-def write_run(folder, target, tree, calls, samples=None, **more):
-    state = {"target": target, "tree": tree, "calls": calls, **more}
+def write_run(folder, target, commit, calls, samples=None, **more):
+    state = {"target": target, "commit": commit, "calls": calls, **more}
     if samples is not None:
         state["samples"] = samples
     (folder / "run.json").write_text(json.dumps(state, indent=1) + "\n")
@@ -107,7 +133,7 @@ def read_run(folder):
         state = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise RecordError(f"{path}: {error}") from None
-    for key in ("target", "tree", "calls"):
+    for key in ("target", "commit", "calls"):
         if key not in state:
             raise RecordError(f"{path} has no {key}")
     return state
@@ -247,16 +273,20 @@ def fpn_table(gain_sigma_pct, offset_sigma_v):
     return table
 
 
-def swing_capacitance(levels, capacitances):
-    """Charge over the swing divided by the swing: the mean of C(V) over the pixel levels, in F."""
+def swing_capacitance(levels, capacitances, top, bottom):
+    """Charge over a swing divided by the swing: the mean of C(V) from bottom to top, C linear between levels."""
     levels = np.asarray(levels, dtype=float)
     capacitances = np.asarray(capacitances, dtype=float)
     if levels.size < 2 or levels.shape != capacitances.shape or np.any(capacitances <= 0):
         raise RecordError("capacitance needs two or more levels with positive values")
     order = np.argsort(levels)
     levels, capacitances = levels[order], capacitances[order]
-    charge = np.sum(np.diff(levels) * (capacitances[1:] + capacitances[:-1]) / 2)
-    return float(charge / (levels[-1] - levels[0]))
+    if not (levels[0] <= bottom < top <= levels[-1]):
+        raise RecordError(f"the swing {bottom:.3f} to {top:.3f} V is outside the probed levels")
+    grid = np.union1d(levels[(levels > bottom) & (levels < top)], [bottom, top])
+    values = np.interp(grid, levels, capacitances)
+    charge = np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2)
+    return float(charge / (top - bottom))
 
 
 def dynamic_range_db(full_well, read_noise):
@@ -332,15 +362,13 @@ def pixel_capacitance(out, corner="tt"):
     for level, wanted in zip(levels, PIXEL_LEVELS):
         if abs(level - wanted) > LEVEL_TOLERANCE:
             raise RecordError(f"{folder}: the pixel node sat at {level:.4f} V where {wanted} V was set")
-    return np.array(levels), np.array(capacitances) * 1e-15
+    return np.array(PIXEL_LEVELS), np.array(capacitances) * 1e-15
 
 
-def read_noise(out, corner="tt"):
-    """Readout noise at the pixel node at each gain, in V rms."""
-    folder = corner_folder(out, "noise", corner)
-    values = read_once(folder, [f"noise_g{gain}_uv" for gain in model.GAINS] + ["noise_uv"])
-    if abs(values["noise_g8_uv"] - values["noise_uv"]) > 0.01:
-        raise RecordError(f"{folder}: noise_g8_uv and noise_uv differ")
+def read_noise(out, bench, corner="tt"):
+    """Readout noise at the pixel node at each gain, in V rms, from the model or the noise bench."""
+    folder = corner_folder(out, bench, corner)
+    values = read_once(folder, [f"noise_g{gain}_uv" for gain in model.GAINS])
     return {gain: values[f"noise_g{gain}_uv"] * 1e-6 for gain in model.GAINS}
 
 
@@ -355,8 +383,9 @@ def seed_text(seeds):
 
 
 def run_lines(target, state, extra=()):
-    lines = [f"The record was made by `make {target}` on tree {state['tree']} (read as the runs started),",
-             "with these runs:", ""]
+    lines = [f"The record was made by `make {target}` on commit {state['commit']}, with no uncommitted changes",
+             "besides the record pages when the runs started and when the record was written, with these runs:",
+             ""]
     for call in state["calls"]:
         lines.append(f"- `{call['command']}` ({call['seconds'] / 60:.0f} min)")
     lines += list(extra)
@@ -389,13 +418,15 @@ def figure(path, draw):
 # FPN
 
 def run_fpn(folder, samples):
-    config, tree = write_config(folder), tree_state()
+    commit = tree_state()
+    config = write_config(folder)
     call = simulate(config, ["model_blocks", "offset"], folder / "runs", ["tt"], samples)
-    write_run(folder, "fpn", tree, [call], samples)
+    write_run(folder, "fpn", commit, [call], samples)
 
 
 def write_fpn(folder, samples, doc):
     state = read_run(folder)
+    check_commit(state)
     if state.get("samples") != samples:
         raise RecordError(f"{folder}: the runs hold {state.get('samples')} samples where {samples} were asked")
     found = spreads(folder / "runs", samples)
@@ -431,9 +462,9 @@ def write_fpn(folder, samples, doc):
         "where sigma_gain is the relative spread of the chain gain and sigma_offset that of the residual",
         "offset. Both come from fixed-seed mismatch runs at the typical corner (tt, 1.8 V, 27 C).",
         "",
-        "- The gain spread is the model's. Each sample runs the block benches of the model bench (followers,",
-        "  holds, xin shares and the CDS stage, with the extracted core) and the model composes the chain",
-        "  gain between 20% and 80% of full scale at each setting.",
+        "- The gain spread is the model's. Each sample runs the block runs of the model bench (followers,",
+        "  holds, xin shares, the OTA and the capacitors of the extracted core) and the model composes the",
+        "  chain gain between 20% and 80% of full scale at each setting.",
         "- The offset spread is a transistor figure. The offset bench converts a dark pixel through the whole",
         "  channel at gain 8 and refers the output to the pixel node.",
         "",
@@ -458,12 +489,15 @@ def write_fpn(folder, samples, doc):
         "  offset that arise after the bank (the ph1e shorts, the OTA's finite gain) are fixed at the output,",
         "  so at lower gains they weigh more at the pixel node and the dark FPN there may be larger than shown.",
         "- The gain spread comes from block runs composed by the model, not from the transistor chain.",
-        "  The bench simulates Cb, Cr and Cs with their own switches around one xin and one F2, over every",
-        "  level on the same devices, and the signal level passes Cb and then Cs. The losses of those two",
-        f"  holds add to a sigma of {found['hold_sum_sigma_pct']:.3f}% at gain 8, against "
+        "  The bench writes Cb from F1 and Cr and Cs from F2 through their own switches and drivers, around",
+        "  one xin, over every level on the same devices, and the signal level passes Cb and then Cs.",
+        f"  The losses of those two holds add to a sigma of {found['hold_sum_sigma_pct']:.3f}% at gain 8, against "
         f"{found['g8_without_holds_sigma_pct']:.3f}% for the gain-8 error",
         f"  without them. The two losses correlate at {found['hold_correlation']:.2f}, and the gain-8 and gain-1 "
         f"errors at {found['g1_g8_correlation']:.2f}.",
+        "- The gain and offset spreads come from separate mismatch draws, one in the model bench's block runs",
+        "  and one in the offset bench's channel, so the record cannot show a correlation between a column's",
+        "  gain and its offset. The formula above takes them as independent.",
         "- Sigmas are sample standard deviations over the samples named below.",
         "",
         "## Run",
@@ -479,13 +513,15 @@ def write_fpn(folder, samples, doc):
 # LINEARITY
 
 def run_linearity(folder):
-    config, tree = write_config(folder), tree_state()
+    commit = tree_state()
+    config = write_config(folder)
     call = simulate(config, ["model_blocks", "linearity"], folder / "runs", SIGNOFF_CORNERS)
-    write_run(folder, "linearity", tree, [call])
+    write_run(folder, "linearity", commit, [call])
 
 
 def write_linearity(folder, doc):
     state = read_run(folder)
+    check_commit(state)
     out = folder / "runs"
     curves = {corner: model_linearity(out, corner) for corner in SIGNOFF_CORNERS}
     transistor = {corner: read_once(corner_folder(out, "linearity", corner), ["inl_pct"])["inl_pct"]
@@ -521,15 +557,17 @@ def write_linearity(folder, doc):
         "We give the largest deviation from that line in % of the 1.2 V output swing. The gain 1 column",
         "beside it is the only transistor figure of this record. It comes from the linearity bench, which runs",
         "the whole channel at gain 1 for six steps from 0 to 400 mV and fits its own line. The specification",
-        "holds that figure within 0.5% of full scale.",
+        "holds that figure within 0.5% of the 1.2 V output full scale, the unit in which the nonlinearity_g1",
+        "row states it.",
         "",
-        "The model takes the stage as linear, so the OTA's gain over its output range and any charge",
-        "injection that depends on the signal are outside its figures.",
+        "The model takes the stage as linear at each setting (its gain from the capacitors and the OTA's",
+        "gain between the two steps), so the OTA's gain over the output range and any charge injection that",
+        "depends on the signal are outside its curves.",
         "",
         "## Nonlinearity",
         "",
-        *table_lines(["Corner", "Model g1 (%)", "Model g2 (%)", "Model g4 (%)", "Model g8 (%)",
-                      "Transistors g1 (%)"], rows),
+        *table_lines(["Corner", "Model g1 (% of 1.2 V)", "Model g2 (% of 1.2 V)", "Model g4 (% of 1.2 V)",
+                      "Model g8 (% of 1.2 V)", "Transistors g1 (% of 1.2 V)"], rows),
         "",
         "The curves at tt are plotted below. Those at slow and fast are in the table only.",
         "",
@@ -548,19 +586,24 @@ def write_linearity(folder, doc):
 # PHOTON TRANSFER
 
 def run_ptc(folder, fpn_folder, samples):
-    config, tree = write_config(folder), tree_state()
-    calls = [simulate(config, ["pixel_cap", "noise"], folder / "runs", ["tt"])]
+    commit = tree_state()
+    config = write_config(folder)
+    calls = [simulate(config, ["pixel_cap", "model_noise", "noise"], folder / "runs", ["tt"])]
     if (fpn_folder / "run.json").is_file():
-        write_run(folder, "ptc", tree, calls, spread="fpn")
-        return
+        if read_run(fpn_folder)["commit"] == commit:
+            write_run(folder, "ptc", commit, calls, spread="fpn")
+            return
     calls.append(simulate(config, ["model_blocks", "offset"], folder / "spread", ["tt"], samples))
-    write_run(folder, "ptc", tree, calls, samples, spread="own")
+    write_run(folder, "ptc", commit, calls, samples, spread="own")
 
 
 def write_ptc(folder, fpn_folder, doc):
     state = read_run(folder)
+    commit = check_commit(state)
     if state.get("spread") == "fpn":
         spread_state, spread_out, source = read_run(fpn_folder), fpn_folder / "runs", "the fpn record's runs"
+        if spread_state["commit"] != commit:
+            raise RecordError(f"the fpn record's runs are of commit {spread_state['commit']}, not {commit}")
     elif state.get("spread") == "own":
         spread_state, spread_out, source = state, folder / "spread", "runs of this record"
     else:
@@ -572,18 +615,20 @@ def write_ptc(folder, fpn_folder, doc):
 
     out = folder / "runs"
     levels, capacitances = pixel_capacitance(out)
-    capacitance = swing_capacitance(levels, capacitances)
-    volts_per_electron = model.conversion_gain(capacitance)
-    noise = read_noise(out)
+    noise = read_noise(out, "model_noise")
+    bench_noise = read_noise(out, "noise")
 
-    signals = {}
+    swing = {}
     curves = {}
     for gain in model.GAINS:
+        bottom = round(RESET_LEVEL - model.FULL_SCALE[gain], 6)
+        capacitance = swing_capacitance(levels, capacitances, RESET_LEVEL, bottom)
+        volts_per_electron = model.conversion_gain(capacitance)
         full_well = model.full_well_electrons(gain, capacitance)
         electrons = np.logspace(0, math.log10(full_well), 60)
         result = model.photon_transfer(electrons * volts_per_electron, capacitance, noise[gain],
                                        found["gain_sigma_pct"][gain] / 100, found["offset_sigma_v"])
-        signals[gain] = full_well
+        swing[gain] = (capacitance, volts_per_electron, full_well)
         curves[gain] = (electrons, result["temporal"] / volts_per_electron, result["total"] / volts_per_electron)
 
     def draw(axes):
@@ -599,10 +644,12 @@ def write_ptc(folder, fpn_folder, doc):
 
     rows = []
     for gain in model.GAINS:
+        capacitance, volts_per_electron, full_well = swing[gain]
         read_electrons = noise[gain] / volts_per_electron
-        rows.append([str(gain), f"{model.FULL_SCALE[gain] * 1000:.0f}", f"{signals[gain]:.0f}",
-                     f"{noise[gain] * 1e6:.1f}", f"{read_electrons:.2f}",
-                     f"{dynamic_range_db(signals[gain], read_electrons):.1f}"])
+        rows.append([str(gain), f"{model.FULL_SCALE[gain] * 1000:.0f}", f"{capacitance * 1e15:.2f}",
+                     f"{volts_per_electron * 1e6:.2f}", f"{full_well:.0f}", f"{noise[gain] * 1e6:.1f}",
+                     f"{bench_noise[gain] * 1e6:.1f}", f"{read_electrons:.2f}",
+                     f"{dynamic_range_db(full_well, read_electrons):.1f}"])
     level_rows = [[f"{level:.3f}", f"{value * 1e15:.2f}"] for level, value in zip(levels, capacitances)]
     spread_runs = [call["command"] for call in spread_state["calls"] if "model_blocks" in call["command"]]
 
@@ -613,38 +660,40 @@ def write_ptc(folder, fpn_folder, doc):
         "full well of a setting is its pixel full scale over that gain. We take C_pd from an AC probe of the",
         "pixel node at tt with the bench's photodiode capacitor, the channel's reset device (off, its well",
         "on vrst) and the pixel follower's input loaded by its sampling switch and Cb. The probe reads the",
-        "susceptance at 100 kHz at five pixel levels. The conversion gain uses the mean over the swing, which",
-        "is the charge held over the swing divided by the swing.",
+        "susceptance at 100 kHz at the pixel levels below.",
         "",
         *table_lines(["Pixel level (V)", "C_pd (fF)"], level_rows),
         "",
-        f"The mean over the swing is {capacitance * 1e15:.2f} fF, so the conversion gain is "
-        f"{volts_per_electron * 1e6:.2f} uV/e-.",
+        "Each setting uses the mean of C_pd over its own swing, from the 1.2 V reset level down to its full",
+        "scale, which is the charge held over that swing divided by the swing.",
         "",
         "## Transfer curve",
         "",
         "The temporal noise is the photon shot noise of the collected charge with the readout noise in",
         f"quadrature. The total adds the line FPN from the gain and offset spreads at tt of {source}.",
-        "Readout noise is the noise bench's estimate at tt from .noise in each sampling configuration plus",
-        "sampling kT/C, referred to the pixel node with photodiode reset excluded, at each gain.",
+        "The readout noise is the model's at tt. It is the sum of six sampling events, each from a .noise",
+        "run of the blocks that take part in it, referred to the pixel node by the model's gain to the node",
+        "where it is sampled. Photodiode reset is excluded. The noise bench's estimate, from .noise of the",
+        "whole channel in each sampling configuration, is given beside it.",
         "",
-        *table_lines(["Gain", "Full scale (mV)", "Full well (e-)", "Read noise (uV rms)", "Read noise (e- rms)",
-                      "Dynamic range (dB)"], rows),
+        *table_lines(["Gain", "Full scale (mV)", "C_pd over the swing (fF)", "Conversion gain (uV/e-)",
+                      "Full well (e-)", "Read noise, model (uV rms)", "Read noise, noise bench (uV rms)",
+                      "Read noise, model (e- rms)", "Dynamic range (dB)"], rows),
         "",
         "![Temporal and total noise against signal at tt](ptc.png)",
         "",
-        "Dynamic range is the full well over the read noise. FPN is left out of it, because a flat-field",
-        "correction removes it.",
+        "Dynamic range is the full well over the model's read noise. FPN is left out of it, because a",
+        "flat-field correction removes it.",
         "",
         "## Run",
         "",
         *run_lines("ptc", state, [
-            f"- gain and offset spreads from {source} on tree {spread_state['tree']}, {samples} samples at tt, seeds "
-            f"{seed_text(found['model_seeds'])} (model blocks) and {seed_text(found['offset_seeds'])} (offset)",
+            f"- gain and offset spreads from {source} on commit {spread_state['commit']}, {samples} samples at tt, "
+            f"seeds {seed_text(found['model_seeds'])} (model blocks) and {seed_text(found['offset_seeds'])} (offset)",
             *(f"- spreads run: `{command}`" for command in spread_runs if spread_state is not state)]),
     ]
     (doc / "ptc.md").write_text("\n".join(lines))
-    return capacitance, noise, found
+    return swing, noise, bench_noise, found
 
 
 # MAIN
@@ -679,11 +728,11 @@ def main(arguments=None):
         else:
             if not options.reuse:
                 run_ptc(folder, fpn_folder, options.samples or PTC_SAMPLES)
-            capacitance, noise, _ = write_ptc(folder, fpn_folder, options.doc)
-            print(f"c_pd {capacitance * 1e15:.2f} fF, conversion gain "
-                  f"{model.conversion_gain(capacitance) * 1e6:.2f} uV/e-")
+            swing, noise, bench_noise, _ = write_ptc(folder, fpn_folder, options.doc)
             for gain in model.GAINS:
-                print(f"read noise g{gain} {noise[gain] * 1e6:.1f} uV")
+                print(f"g{gain}: c_pd {swing[gain][0] * 1e15:.2f} fF, conversion gain {swing[gain][1] * 1e6:.2f} "
+                      f"uV/e-, read noise {noise[gain] * 1e6:.1f} uV (model), {bench_noise[gain] * 1e6:.1f} uV "
+                      "(noise bench)")
     except (RecordError, OSError) as error:
         print(f"record {options.record} failed: {error}", file=sys.stderr)
         return 1

@@ -325,6 +325,21 @@ what their documents say.
      - pixel_swing_g1, pixel_full_scale_g8, pixel_full_scale_g8_frames,
        pixel_steps_gain_chain, pixel_small_step, pixel_overrange_step and
        pixel_after_overrange_step at every corner they run
+   * - R29
+     - The model's stage term was the transistor stage's closed-loop gain, so
+       model_agreement mostly tested the passes before the stage. Its noise
+       events and offset functions were called by nothing, and the photon
+       transfer record took its read noise from the noise bench.
+     - the model did not compute what its documents say
+     - Stage gain from n Cu/Cf with the loop gain, the capacitors read from
+       the extracted netlist and A0 from an OTA run; readout noise as the sum
+       of six block .noise runs, each referred to the pixel node once; holds
+       written by F1 and F2 through the channel's switches; unused code
+       removed.
+     - model_agreement, model_stage_g8 and the stage gain against the
+       ``gain_cds`` run at each setting, printed by ``model``; the
+       known-answer tests of the model; both read noises side by side in the
+       photon transfer record
    * - R30
      - The sequencer's reset was synchronous, so with the supply ramping and
        the clock stopped its flops powered up at random and ph1 and ph2 or
@@ -383,3 +398,12 @@ what their documents say.
        a follower to 1.25 V (the highest input is the dark reset level near
        1.21 V). Not mended.
      - ``make crossings``, the follower headroom rows' reason
+   * - R36
+     - The fixed-pattern, photon transfer and linearity records ran on trees
+       with uncommitted changes, and the fixed-pattern text was written by
+       later code than the commit it named.
+     - records that cannot be reproduced
+     - Each record refuses a tree with uncommitted changes other than its own
+       pages, when its runs start and when its page is written, and names its
+       commit. All three were rerun on one clean commit.
+     - each record's commit line, and the tree tests of the records

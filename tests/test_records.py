@@ -1,6 +1,7 @@
 import json
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,22 +13,90 @@ CASES = Path(__file__).parent / "cases"
 RUNS = CASES / "records_runs"
 
 
+PIXEL_LOG = "".join(f"pix_level_v = {level:.6f}\nc_pix_ff = {20 + 5 * (1.2 - level):.6f}\n"
+                    for level in records.PIXEL_LEVELS)
+MODEL_NOISE = "".join(f"noise_g{gain}_uv = {value:.2f}\n" for gain, value in ((1, 850), (2, 450), (4, 290), (8, 210)))
+
+
 @pytest.fixture
 def runs(tmp_path):
     copy = tmp_path / "runs"
     shutil.copytree(RUNS, copy)
+    (copy / "spec" / "pixel_cap" / "tt" / "run.log").write_text(PIXEL_LOG)
+    shutil.copytree(copy / "spec" / "model_blocks" / "tt", copy / "spec" / "model_noise" / "tt")
+    log = copy / "spec" / "model_noise" / "tt" / "command.log"
+    log.write_text(log.read_text() + MODEL_NOISE)
     return copy
+
+
+@pytest.fixture
+def on_commit(monkeypatch):
+    monkeypatch.setattr(records, "tree_state", lambda: "abc1234")
 
 
 def record_folder(tmp_path, runs, samples=3, name="record", **more):
     folder = tmp_path / name
     folder.mkdir()
     shutil.move(runs, folder / "runs")
-    state = {"target": name, "tree": "abc1234", "calls": [{"command": "signoff sim x", "seconds": 60}], **more}
+    state = {"target": name, "commit": "abc1234", "calls": [{"command": "signoff sim x", "seconds": 60}], **more}
     if samples is not None:
         state["samples"] = samples
     (folder / "run.json").write_text(json.dumps(state))
     return folder
+
+
+# TREE
+
+def git(folder, *arguments):
+    subprocess.run(["git", "-C", str(folder), *arguments], check=True, capture_output=True)
+
+
+@pytest.fixture
+def repository(tmp_path, monkeypatch):
+    folder = tmp_path / "tree"
+    folder.mkdir()
+    git(folder, "init", "-q")
+    (folder / ".gitignore").write_text("build/\n")
+    (folder / "model.py").write_text("GAINS = (1, 2, 4, 8)\n")
+    git(folder, "add", "-A")
+    git(folder, "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-qm", "first")
+    monkeypatch.chdir(folder)
+    return folder
+
+
+def test_clean_tree_is_named_by_its_commit(repository):
+    (repository / "build").mkdir()
+    (repository / "build" / "run.json").write_text("{}")
+    commit = records.tree_state()
+    assert len(commit) == 40 and int(commit, 16) >= 0
+
+
+@pytest.mark.parametrize("change", ["edited", "untracked", "another page"])
+def test_tree_with_uncommitted_changes_is_refused(repository, change):
+    if change == "edited":
+        (repository / "model.py").write_text("GAINS = (1, 2, 4)\n")
+    elif change == "untracked":
+        (repository / "noise.py").write_text("")
+    else:
+        (repository / "doc").mkdir()
+        (repository / "doc" / "datasheet.md").write_text("# Datasheet\n")
+    with pytest.raises(RecordError, match="uncommitted"):
+        records.tree_state()
+
+
+def test_record_pages_written_on_the_commit_are_no_change(repository):
+    commit = records.tree_state()
+    (repository / "doc").mkdir()
+    for page in ("fpn.md", "fpn.png", "linearity.md", "ptc.png"):
+        (repository / "doc" / page).write_text("written by a record\n")
+    assert records.tree_state() == commit
+
+
+def test_record_written_on_another_commit_fails(tmp_path, runs, monkeypatch):
+    monkeypatch.setattr(records, "tree_state", lambda: "def5678")
+    folder = record_folder(tmp_path, runs, samples=None)
+    with pytest.raises(RecordError, match="abc1234"):
+        records.write_linearity(folder, tmp_path)
 
 
 # STATISTICS
@@ -62,16 +131,19 @@ def test_fpn_table_known_answer():
     assert table[8]["half"][1] == pytest.approx(table[8]["half"][0] / 0.15 * 100, rel=1e-9)
 
 
-def test_swing_capacitance_is_the_mean_over_the_swing():
+def test_swing_capacitance_is_the_mean_over_each_swing():
     levels = [1.2, 1.1, 1.0, 0.9, 0.8]
     capacitances = [(20 + 5 * (1.2 - level)) * 1e-15 for level in levels]
-    assert records.swing_capacitance(levels, capacitances) == pytest.approx(21e-15, rel=1e-9)
-    assert records.swing_capacitance(levels[::-1], capacitances[::-1]) == pytest.approx(21e-15, rel=1e-9)
+    assert records.swing_capacitance(levels, capacitances, 1.2, 0.8) == pytest.approx(21e-15, rel=1e-9)
+    assert records.swing_capacitance(levels[::-1], capacitances[::-1], 1.2, 1.05) == pytest.approx(20.375e-15,
+                                                                                                    rel=1e-9)
 
 
-def test_swing_capacitance_refuses_a_negative_value():
+@pytest.mark.parametrize("levels, capacitances, bottom", [([1.2, 0.8], [20e-15, -1e-15], 0.8),
+                                                           ([1.2, 1.0], [20e-15, 21e-15], 0.8)])
+def test_swing_capacitance_refuses_a_negative_value_or_a_swing_not_probed(levels, capacitances, bottom):
     with pytest.raises(RecordError):
-        records.swing_capacitance([1.2, 0.8], [20e-15, -1e-15])
+        records.swing_capacitance(levels, capacitances, 1.2, bottom)
 
 
 def test_dynamic_range_known_answer():
@@ -192,7 +264,7 @@ def test_garbled_linearity_case_fails(tmp_path):
 
 def test_pixel_capacitance(runs):
     levels, capacitances = records.pixel_capacitance(runs)
-    assert list(levels) == pytest.approx([1.2, 1.1, 1.0, 0.9, 0.8])
+    assert list(levels) == pytest.approx(records.PIXEL_LEVELS)
     assert capacitances[-1] == pytest.approx(22e-15)
 
 
@@ -210,17 +282,17 @@ def test_pixel_capacitance_with_a_level_missing_fails(runs):
         records.pixel_capacitance(runs)
 
 
-def test_read_noise(runs):
-    noise = records.read_noise(runs)
-    assert noise[1] == pytest.approx(900e-6)
-    assert noise[8] == pytest.approx(220e-6)
+def test_read_noise_of_the_model_and_the_noise_bench(runs):
+    model_noise, bench_noise = records.read_noise(runs, "model_noise"), records.read_noise(runs, "noise")
+    assert (model_noise[1], model_noise[8]) == pytest.approx((850e-6, 210e-6))
+    assert (bench_noise[1], bench_noise[8]) == pytest.approx((900e-6, 220e-6))
 
 
 def test_read_noise_without_a_gain_fails(runs):
     log = runs / "spec" / "noise" / "tt" / "command.log"
     log.write_text(log.read_text().replace("noise_g2_uv = 480.00\n", ""))
     with pytest.raises(RecordError, match="noise_g2_uv"):
-        records.read_noise(runs)
+        records.read_noise(runs, "noise")
 
 
 def test_missing_corner_folder_fails(runs):
@@ -231,18 +303,19 @@ def test_missing_corner_folder_fails(runs):
 
 # RECORDS
 
-def test_fpn_record(tmp_path, runs):
+def test_fpn_record(tmp_path, runs, on_commit):
     folder = record_folder(tmp_path, runs)
     doc = tmp_path / "doc"
     doc.mkdir()
     found, table = records.write_fpn(folder, 3, doc)
     assert table[1]["full"][0] == pytest.approx(math.sqrt(200e-6 ** 2 + (0.4 * 0.002) ** 2), rel=1e-6)
     text = (doc / "fpn.md").read_text()
-    assert "abc1234" in text and "seeds 1 to 3" in text and "| 1 | 400 | 200.0 | 447.2 | 824.6 |" in text
+    assert "commit abc1234" in text and "seeds 1 to 3" in text and "| 1 | 400 | 200.0 | 447.2 | 824.6 |" in text
+    assert "separate mismatch draws" in text
     assert 0 < (doc / "fpn.png").stat().st_size < 60_000
 
 
-def test_fpn_record_with_other_sample_count_fails(tmp_path, runs):
+def test_fpn_record_with_other_sample_count_fails(tmp_path, runs, on_commit):
     folder = record_folder(tmp_path, runs, samples=48)
     with pytest.raises(RecordError, match="48 samples"):
         records.write_fpn(folder, 3, tmp_path)
@@ -253,7 +326,7 @@ def test_record_without_run_file_fails(tmp_path):
         records.write_linearity(tmp_path, tmp_path)
 
 
-def test_linearity_record(tmp_path, runs):
+def test_linearity_record(tmp_path, runs, on_commit):
     folder = record_folder(tmp_path, runs, samples=None)
     doc = tmp_path / "doc"
     doc.mkdir()
@@ -262,51 +335,91 @@ def test_linearity_record(tmp_path, runs):
     text = (doc / "linearity.md").read_text()
     assert "| slow | 0.0600 | 0.1200 | 0.2400 | 0.4800 | 0.3000 |" in text
     assert "| worst | 0.0600 | 0.1200 | 0.2400 | 0.4800 | 0.3000 |" in text
+    assert "0.5% of the 1.2 V output full scale" in text and "Model g8 (% of 1.2 V)" in text
 
 
-def test_ptc_record_from_the_fpn_runs(tmp_path, runs):
+def set_linearity(runs, corner, deviations, transistor):
+    """A linearity curve at a corner whose worst point at each gain has the given value and sign."""
+    folder = runs / "spec" / "model_blocks" / corner
+    rows = ["gain,pixel_step_v,deviation_pct"]
+    for gain, worst in zip(model.GAINS, deviations):
+        rows += [f"{gain},{step:.6f},{value:.6f}" for step, value in
+                 ((0.0, worst / 4), (model.FULL_SCALE[gain] / 2, worst), (model.FULL_SCALE[gain], -worst / 5))]
+    (folder / "linearity.csv").write_text("\n".join(rows) + "\n")
+    log = "".join(f"inl_g{gain}_pct = {abs(worst):.4f}\n" for gain, worst in zip(model.GAINS, deviations))
+    (folder / "command.log").write_text(log)
+    (runs / "spec" / "linearity" / corner / "run.log").write_text(f"inl_pct = {transistor}\n")
+
+
+@pytest.mark.parametrize("order", [("tt", "slow", "fast"), ("fast", "slow", "tt")])
+def test_linearity_worst_row_takes_each_column_from_its_own_corner(tmp_path, runs, on_commit, order):
+    # Each column's worst sits at a different corner, with either sign, in either order of the corners
+    values = [((0.05, -0.02, 0.30, 0.10), 0.12), ((-0.03, 0.11, -0.20, 0.40), 0.31),
+              ((0.02, -0.09, 0.10, -0.45), 0.27)]
+    for corner, (deviations, transistor) in zip(order, values):
+        set_linearity(runs, corner, deviations, transistor)
+    folder = record_folder(tmp_path, runs, samples=None)
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    records.write_linearity(folder, doc)
+    assert "| worst | 0.0500 | 0.1100 | 0.3000 | 0.4500 | 0.3100 |" in (doc / "linearity.md").read_text()
+
+
+def test_ptc_record_from_the_fpn_runs(tmp_path, runs, on_commit):
     fpn_runs = tmp_path / "fpn_runs"
     shutil.copytree(runs, fpn_runs)
     fpn = record_folder(tmp_path, fpn_runs, name="fpn")
     folder = record_folder(tmp_path, runs, samples=None, name="ptc", spread="fpn")
     doc = tmp_path / "doc"
     doc.mkdir()
-    capacitance, noise, found = records.write_ptc(folder, fpn, doc)
-    assert capacitance == pytest.approx(21e-15)
-    electrons = noise[8] / model.conversion_gain(capacitance)
-    assert electrons == pytest.approx(220e-6 * 21e-15 / model.ELECTRON, rel=1e-9)
+    swing, noise, bench_noise, found = records.write_ptc(folder, fpn, doc)
+    # C_pd = 20 + 5 (1.2 - V) fF: its mean over 1.2 to 1.05 V is 20.375 fF and over 1.2 to 0.8 V 21 fF
+    assert swing[8][0] == pytest.approx(20.375e-15, rel=1e-9)
+    assert swing[1][0] == pytest.approx(21e-15, rel=1e-9)
+    electrons = 210e-6 * 20.375e-15 / model.ELECTRON
+    full_well = 0.15 * 20.375e-15 / model.ELECTRON
     text = (doc / "ptc.md").read_text()
-    full_well = 0.15 * 21e-15 / model.ELECTRON
-    assert f"| 8 | 150 | {full_well:.0f} | 220.0 | {electrons:.2f} |" in text
-    assert "the fpn record's runs on tree abc1234, 3 samples" in text
+    assert f"| 8 | 150 | 20.38 | 7.86 | {full_well:.0f} | 210.0 | 220.0 | {electrons:.2f} |" in text
+    assert "the fpn record's runs on commit abc1234, 3 samples" in text
     assert 0 < (doc / "ptc.png").stat().st_size < 60_000
 
 
+def test_ptc_record_with_fpn_runs_of_another_commit_fails(tmp_path, runs, on_commit):
+    fpn_runs = tmp_path / "fpn_runs"
+    shutil.copytree(runs, fpn_runs)
+    fpn = record_folder(tmp_path, fpn_runs, name="fpn")
+    state = json.loads((fpn / "run.json").read_text())
+    (fpn / "run.json").write_text(json.dumps({**state, "commit": "0ld0ld0"}))
+    folder = record_folder(tmp_path, runs, samples=None, name="ptc", spread="fpn")
+    with pytest.raises(RecordError, match="0ld0ld0"):
+        records.write_ptc(folder, fpn, tmp_path)
+
+
 @pytest.mark.parametrize("spread", ["own", "fpn", None])
-def test_ptc_record_without_its_spread_runs_fails(tmp_path, runs, spread):
+def test_ptc_record_without_its_spread_runs_fails(tmp_path, runs, on_commit, spread):
     more = {"spread": spread} if spread else {}
     folder = record_folder(tmp_path, runs, samples=12, name="ptc", **more)
     with pytest.raises(RecordError):
         records.write_ptc(folder, tmp_path / "fpn", tmp_path)
 
 
-def test_ptc_record_from_its_own_spread_runs(tmp_path, runs):
+def test_ptc_record_from_its_own_spread_runs(tmp_path, runs, on_commit):
     spread = tmp_path / "spread"
     shutil.copytree(runs, spread)
     folder = record_folder(tmp_path, runs, samples=3, name="ptc", spread="own")
     shutil.move(spread, folder / "spread")
     doc = tmp_path / "doc"
     doc.mkdir()
-    _, _, found = records.write_ptc(folder, tmp_path / "fpn", doc)
+    *_, found = records.write_ptc(folder, tmp_path / "fpn", doc)
     assert found["offset_sigma_v"] == pytest.approx(200e-6, rel=1e-6)
-    assert "runs of this record on tree abc1234, 3 samples" in (doc / "ptc.md").read_text()
+    assert "runs of this record on commit abc1234, 3 samples" in (doc / "ptc.md").read_text()
 
 
 def test_records_config_takes_the_model_bench_cells(tmp_path):
     config = tmp_path / "project.toml"
     config.write_text('[[bench]]\nname = "model"\ncommand = "x"\ncell = ["pixel_follower", "bias"]\n')
     text = records.records_config(config)
-    assert 'cell = ["pixel_follower", "bias"]' in text and "--blocks" in text
+    assert 'cell = ["pixel_follower", "bias"]' in text and "--blocks" in text and "--blocks --noise" in text
     config.write_text('[[bench]]\nname = "noise"\ncommand = "x"\n')
     with pytest.raises(RecordError, match="model bench"):
         records.records_config(config)

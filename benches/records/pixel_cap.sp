@@ -5,9 +5,9 @@ pixel_cap: capacitance of the pixel node with its reset device and the pixel fol
 xbias ibias nbias pbias ncas pcas vcmfb vdd 0 bias
 
 * PIXEL NODE
-* The photodiode capacitor, the reset device and its driver as in the channel netlist.
+* The bench's pixel node, with the reset device and its driver as in the channel netlist.
 * rst is low, so the reset device is off as it is during integration.
-xcpd pix 0 sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9 MF=1 m=1
+.include $ROOT/benches/common/pixel.sp
 vq_rst rst 0 0
 xdrst rst rst_en rst_enb vdd 0 phase_driver
 xmrst pix rst_enb vrst vrst sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
@@ -29,7 +29,7 @@ iprobe 0 pix dc 0 ac 1
 
 .control
 set num_threads=1
-foreach setting 1.2 1.1 1.0 0.9 0.8
+foreach setting 1.2 1.15 1.1 1.05 1.0 0.9 0.8
   alter vlevel dc = $setting
   op
   let pix_dc = v(pix)

@@ -281,6 +281,32 @@ gain rows, which are now met at every corner and crossing):
   the model predicted nothing there. Which term overstates the loss of a follower with so little loop gain is not
   traced. The fault is caught by model_transfer_follower_gain at every corner, and model_agreement misses as well.
 
+- **Stage term from the capacitors.** The model's stage gain is n Cu/Cf with the loop gain, the MIMs and wiring
+  on inn and inp read from the extracted netlist and A0 averaged over each setting's output span in an OTA run.
+  The extracted core adds 24.5 fF a unit between inn and the bank plates, 23.3 fF between inn and cfp and 20 fF
+  between the two summing nodes, which together put the stage ratio 0.086% above the MIM ratio alone. The model
+  then reads 0.06 to 0.13% above the `gain_cds` run; a small-signal AC run of the core in ph2 at tt read 8.2114,
+  between the model (8.2150) and the transient run (8.2091).
+- **Noise input on the supply.** The block .noise runs stopped when vdd was their input source ("Noise input
+  source vdd has no AC value", then no convergence). Each run now has its own AC source, which reaches the probed
+  node through 1 aF.
+- **Levels shared onto xin moved with the time step.** With the default reltol each level shared onto xin moved by
+  up to 40 uV between time steps of 1 and 10 ns, and the transistor chain's gain error at tt went from 0.2245% to
+  0.3410% at reltol = 1e-5 (1e-4 still left 39 uV). The chain and hold runs use reltol = 1e-5 and print their
+  levels with ten digits, which takes the chain from about 35 to 83 s at tt.
+- **Reset level falls with the line's light.** The photocurrent already flows between the end of rst and the first
+  sample, so the 30 and 123 mV lines reset at 1.2076 and 1.2011 V at tt. The model takes each line's own reset
+  and signal levels from the chain.
+- **Holds read for too short a time.** Reading Cs for 0.7 us in the hold run missed the droop over the line's 9.75
+  us read, about 0.04% of gain at tt. The hold run now reads Cr for 1.75 us and Cs for 9.75 us, written by F1
+  and F2 through the channel's own switches and drivers.
+- **Model above the transistors at fast.** The model reads 0.10 pp (tt), 0.02 pp (slow) and 0.15 pp (fast) above
+  the transistor chain at gain 8 in single runs of `model` while it was built. In the line Cb holds the reset level
+  for 12 us and Cr and Cs hold theirs for 7 us before they are read, longer than in the hold run, so a droop that
+  depends on the signal at 105 C is one candidate. It is not traced.
+- **Records refused their own pages.** `make linearity` refused the tree once `make fpn` had written doc/fpn.md.
+  The records ignore their six pages, so one clean commit makes all three.
+
 ## Sequencer
 
 - **Reset needed a clock.** The synchronous rst_n left every flop unknown until the first clock edge, so while the
