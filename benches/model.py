@@ -412,43 +412,8 @@ def noise_stage_deck(name, configuration, gain, level, held_output):
     # The charge left on each summing node when ph1e opens reaches the output as (Cf plate) + (Cu/Cf)(each
     # bank plate) - (Ctot/Cf)(summing node), all at that instant, so the terms are combined before the
     # noise is integrated. Each plate's weight comes from an AC run with ph1e open.
-    lines += [
-        "icr 0 cr dc 0 ac 0",
-        "e_plate plate 0 xcore.cfp xcore.cfn 1",
-        "e_bg0 bank0 plate xcore.bg0 0 1",
-        "e_bg1 bank1 bank0 xcore.bg1 0 1",
-        "e_bg2 bank2 bank1 xcore.bg2 0 2",
-        "e_bg3 bank3 bank2 xcore.bg3 0 4",
-        "e_line line bank3 xcore.linem 0 -8",
-        "e_node frozen line xcore.inn xcore.inp -10",
-    ]
-    weights = [
-        "alter vq_ph1e dc=0",
-        "alter icr acmag=1",
-        "ac lin 1 100k 100k",
-        "let line_share = real(v(xcore.inn)/v(xcore.linep))",
-        "set line_share = $&line_share",
-        "alter icr acmag=0",
-        "alter vrefps acmag=1",
-        "ac lin 1 100k 100k",
-        "let plate_share = real(v(xcore.inn)/v(xcore.cfp))",
-        "alter vrefps acmag=0",
-        f"alter vq_ph1e dc={os.environ['SIGNOFF_VDD']}",
-        "let bank_over_cf = $line_share/plate_share",
-        "let total_over_cf = 1/plate_share",
-        f"let unit_over_cf = bank_over_cf/{gain}",
-        "let gain_node = -total_over_cf",
-        "let gain_unit = unit_over_cf",
-        "let gain_pair = 2*unit_over_cf",
-        "let gain_quad = 4*unit_over_cf",
-        "let gain_line = -8*unit_over_cf",
-        "alter e_bg0 gain=$&gain_unit",
-        "alter e_bg1 gain=$&gain_unit",
-        "alter e_bg2 gain=$&gain_pair",
-        "alter e_bg3 gain=$&gain_quad",
-        "alter e_line gain=$&gain_line",
-        "alter e_node gain=$&gain_node",
-    ]
+    frozen_lines, weights = noise.frozen_charge("xcore", "cr", gain, os.environ["SIGNOFF_VDD"])
+    lines += frozen_lines
     return "\n".join(lines + noise_control(name, "v(frozen)", "xcore.inn", weights))
 
 

@@ -200,44 +200,10 @@ def deck(name, configuration, gain, pixel_level, bank_level, held_output):
         # Below gain 8 the unselected units sit on vcm but still hold charge on inn, so every
         # plate keeps its weight, and the measured bank ratio is shared by the selected units.
         output = "v(frozen)"
-        lines += [
-            f"icr 0 {CHANNEL}.cr dc 0 ac 0",
-            f"e_plate plate 0 {STAGE}.cfp {STAGE}.cfn 1",
-            f"e_bg0 bank0 plate {STAGE}.bg0 0 1",
-            f"e_bg1 bank1 bank0 {STAGE}.bg1 0 1",
-            f"e_bg2 bank2 bank1 {STAGE}.bg2 0 2",
-            f"e_bg3 bank3 bank2 {STAGE}.bg3 0 4",
-            f"e_line line bank3 {STAGE}.linem 0 -8",
-            f"e_node frozen line {STAGE}.inn {STAGE}.inp -10",
-        ]
-        control += [
-            "alter vq_ph1e dc=0",
-            "alter icr acmag=1",
-            f"ac lin 1 {PROBE_HZ} {PROBE_HZ}",
-            f"let line_share = real(v({STAGE}.inn)/v({STAGE}.linep))",
-            "set line_share = $&line_share",
-            "alter icr acmag=0",
-            "alter vrefps acmag=1",
-            f"ac lin 1 {PROBE_HZ} {PROBE_HZ}",
-            f"let plate_share = real(v({STAGE}.inn)/v({STAGE}.cfp))",
-            "alter vrefps acmag=0",
-            f"alter vq_ph1e dc={os.environ['SIGNOFF_VDD']}",
-            "let bank_over_cf = $line_share/plate_share",
-            "let total_over_cf = 1/plate_share",
-            "print bank_over_cf total_over_cf",
-            f"let unit_over_cf = bank_over_cf/{gain}",
-            "let gain_node = -total_over_cf",
-            "let gain_unit = unit_over_cf",
-            "let gain_pair = 2*unit_over_cf",
-            "let gain_quad = 4*unit_over_cf",
-            f"let gain_line = -{BANK_UNITS}*unit_over_cf",
-            "alter e_bg0 gain=$&gain_unit",
-            "alter e_bg1 gain=$&gain_unit",
-            "alter e_bg2 gain=$&gain_pair",
-            "alter e_bg3 gain=$&gain_quad",
-            "alter e_line gain=$&gain_line",
-            "alter e_node gain=$&gain_node",
-        ]
+        frozen_lines, frozen_control = noise.frozen_charge(STAGE, f"{CHANNEL}.cr", gain, os.environ["SIGNOFF_VDD"],
+                                                           probe=f"{PROBE_HZ}", units=BANK_UNITS)
+        lines += frozen_lines
+        control += frozen_control
     else:
         output = "v(muxp,muxn)"
         lines += [f"ics 0 {CHANNEL}.cs dc 0 ac 0"]

@@ -307,3 +307,54 @@ def check_sum(parts, whole, tolerance=0.02):
     parts = list(parts)
     if whole <= 0 or abs(sum(parts) - whole) > tolerance * whole:
         raise ValueError(f"the sources add up to {sum(parts):.4g} V^2 against {whole:.4g} V^2")
+
+
+# FROZEN BANK CHARGE
+
+def frozen_charge(stage, cr_node, gain, vdd, probe="100k", units=8):
+    """Netlist and control lines that sum the charges left on the summing node when ph1e opens.
+
+    The output sees (Cf plate) + (Cu/Cf)(each bank plate) - (Ctot/Cf)(summing node), all at that instant. Each
+    plate's weight comes from an AC run with ph1e open, in which a current into Cr drives the bank line and ref+
+    drives the Cf plate. Below gain 8 the unselected units sit on vcm but still hold charge on inn, so every
+    plate keeps its weight and the measured bank ratio is shared by the selected units.
+    """
+    lines = [
+        f"icr 0 {cr_node} dc 0 ac 0",
+        f"e_plate plate 0 {stage}.cfp {stage}.cfn 1",
+        f"e_bg0 bank0 plate {stage}.bg0 0 1",
+        f"e_bg1 bank1 bank0 {stage}.bg1 0 1",
+        f"e_bg2 bank2 bank1 {stage}.bg2 0 2",
+        f"e_bg3 bank3 bank2 {stage}.bg3 0 4",
+        f"e_line line bank3 {stage}.linem 0 -8",
+        f"e_node frozen line {stage}.inn {stage}.inp -10",
+    ]
+    control = [
+        "alter vq_ph1e dc=0",
+        "alter icr acmag=1",
+        f"ac lin 1 {probe} {probe}",
+        f"let line_share = real(v({stage}.inn)/v({stage}.linep))",
+        "set line_share = $&line_share",
+        "alter icr acmag=0",
+        "alter vrefps acmag=1",
+        f"ac lin 1 {probe} {probe}",
+        f"let plate_share = real(v({stage}.inn)/v({stage}.cfp))",
+        "alter vrefps acmag=0",
+        f"alter vq_ph1e dc={vdd}",
+        "let bank_over_cf = $line_share/plate_share",
+        "let total_over_cf = 1/plate_share",
+        "print bank_over_cf total_over_cf",
+        f"let unit_over_cf = bank_over_cf/{gain}",
+        "let gain_node = -total_over_cf",
+        "let gain_unit = unit_over_cf",
+        "let gain_pair = 2*unit_over_cf",
+        "let gain_quad = 4*unit_over_cf",
+        f"let gain_line = -{units}*unit_over_cf",
+        "alter e_bg0 gain=$&gain_unit",
+        "alter e_bg1 gain=$&gain_unit",
+        "alter e_bg2 gain=$&gain_pair",
+        "alter e_bg3 gain=$&gain_quad",
+        "alter e_line gain=$&gain_line",
+        "alter e_node gain=$&gain_node",
+    ]
+    return lines, control

@@ -349,3 +349,16 @@ def test_missing_core_fails():
         noise.core_is_drawn(".subckt cds_ota a b\n.ends\n")
     with pytest.raises(ValueError):
         noise.core_is_drawn("")
+
+
+def test_frozen_charge_weights_follow_the_bank():
+    lines, control = noise.frozen_charge("xdut.xcore", "xdut.cr", 4, "1.62", probe="1e5", units=8)
+    assert "icr 0 xdut.cr dc 0 ac 0" in lines
+    assert "e_node frozen line xdut.xcore.inn xdut.xcore.inp -10" in lines
+    assert "let unit_over_cf = bank_over_cf/4" in control
+    assert "let gain_quad = 4*unit_over_cf" in control
+    assert "let gain_line = -8*unit_over_cf" in control
+    assert control.count("ac lin 1 1e5 1e5") == 2
+    assert "alter vq_ph1e dc=1.62" in control
+    # the weights are set only after both AC runs have measured them
+    assert control.index("alter e_node gain=$&gain_node") > control.index("let total_over_cf = 1/plate_share")

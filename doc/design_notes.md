@@ -354,6 +354,15 @@ gain rows, which are now met at every corner and crossing):
   The end-of-ph1 event barely moved (181 to 161 uV), so it is not set by the OTA output load. The thermal
   noise of the OTA's wide PMOS sources (W = 192, L = 2, high gm) is the next place to look.
 
+- **Benches with the sequencer are seven times slower.** `line` costs about 4.4 s of CPU a microsecond of line
+  and `linearity`, with PWL phases, about 0.6 s, in the clean-clone `.ci/run` of 07b6f72. The over-range lines
+  took `line` from 94.5 to 134.5 us, and with `startup_held` the run grew to 231 CPU-minutes and 36.7 minutes on
+  8 cores. Two ways to cheapen the clock were tried in single runs of `line` at tt. A d_osc clock in place of
+  the analog clock source and its adc_bridge stopped ngspice with "time reversal in Icarus Shim VPI", because
+  the oscillator schedules its events ahead of analog steps that are later rejected. `set xtrtol=7`, which keeps
+  ngspice from lowering trtol to 1 for XSPICE devices, was stopped after 8.6 CPU-minutes without a clear gain
+  on a loaded machine. Neither is in the benches.
+
 ## Open observations
 
 - **Held output after rd opens.** `frames` prints the differential output 0.15 us after rd opens against its value
