@@ -27,7 +27,7 @@ ph1, where that line is converted.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 716933d (`signoff run` on both
+Every figure below is from one run of `.ci/run` on a clean clone of commit 99b77ec (`signoff run` on both
 configurations), worst over the tt, slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 105 C) corners unless the row
 names a corner or a crossing. The [datasheet](doc/datasheet.md) gives every row with its minimum, typical and
 maximum, generated from the same run. The CDS-gain core (OTA, CMFB, both banks with Cf, the stage switches and
@@ -36,48 +36,58 @@ marked "extracted core"; the followers, sampling capacitors, reset device and bi
 areas and estimated wire loads. signoff's own table calls a row "schematic" whenever any of its cells is one.
 "model" marks figures of the Python model, whose block runs are made in the same bench at the same corner. The
 same rows at five more crossings of the specification's ranges are in [doc/crossings.md](doc/crossings.md), made
-by `make crossings` on commit ad44670, whose circuits are those of 716933d apart from the leaf schematics that
-were redrawn with unchanged netlists.
+by `make crossings` on commit 5b8c372, whose circuits and benches are those of 99b77ec apart from the model bench.
 
 | Row | Figure | Limit | Corner | Bench | From | Status |
 |---|---|---|---|---|---|---|
-| channel_typical, line error at gain 8 (5 lines) | -0.03 to +0.33% | within 3% | tt | frames | extracted core | met |
-| channel_gain_change, the gain-1 line between gain-8 lines | -0.76% | within 3% | tt | frames | extracted core | met |
-| channel_corners, full scale and 10 mV lines | +0.94% | within 3% | fast | line | extracted core | met |
-| channel_fast_low_supply (ff, 1.62 V, 105 C) | -0.75% | within 3% | fast, 1.62 V | line | extracted core | met |
-| noise_g8 (.noise estimate plus kT/C) | 249.6 uV rms | 300 | fast | noise | extracted core | met |
-| noise_g8_fast_low_supply | 281.2 uV rms | 300 | fast, 1.62 V | noise | extracted core | met |
-| offset_g8, mean and 3 sigma, 24 samples | 1.67 mV | 2 mV | fast | offset | extracted core | met |
+| channel_typical, line error at gain 8 (5 lines) | -0.02 to +0.35% | within 3% | tt | frames | extracted core | met |
+| channel_gain_change, the gain-1 line between gain-8 lines | -0.69% | within 3% | tt | frames | extracted core | met |
+| channel_corners, full scale and 10 mV lines | +0.88% | within 3% | fast | line | extracted core | met |
+| channel_fast_low_supply (ff, 1.62 V, 105 C) | -1.00% | within 3% | fast, 1.62 V | line | extracted core | met |
+| line_after_overrange, 35 mV line after a 0.5 V line | +0.71% | within 2% | fast | line | extracted core | met |
+| line_after_overrange at ff, 1.62 V, 105 C and ss, 1.62 V, 105 C | -0.77%, +0.16% | within 2% | crossings | line | extracted core | met |
+| noise_g8 (.noise estimate plus kT/C) | 251.7 uV rms | 300 | fast | noise | extracted core | met |
+| noise_g8_fast_low_supply | 284.4 uV rms | 300 | fast, 1.62 V | noise | extracted core | met |
+| offset_g8, mean and 3 sigma, 24 samples | 1.76 mV | 2 mV | fast | offset | extracted core | met |
 | gain_cds_g1 to g8, against the capacitor ratio | -0.30% | within 1% | slow | gain_cds | extracted core | met |
-| gain_chain_g1 to g8, pixel to output | +1.00% | within 3% | tt | gain_chain | extracted core | met |
+| gain_chain_g1 to g8, pixel to output | +1.09% | within 3% | tt | gain_chain | extracted core | met |
 | gain_ratio_sigma, gain 8 over gain 1, 24 samples | 0.036% | 0.3% | slow | gain_ratio | extracted core | met |
 | settling_g8, 4 us after rd_s closes | 0.0016 mV | 0.2 mV | slow | settling | extracted core | met |
-| nonlinearity_g1 | 0.041% FS | 0.5% FS | tt | linearity | extracted core | met |
-| power | 220.0 uW | 400 uW | tt | power | extracted core | met |
+| nonlinearity_g1 | 0.047% FS | 0.5% FS | tt | linearity | extracted core | met |
+| power | 219.9 uW | 400 uW | tt | power | extracted core | met |
 | pm_pixel to pm_common_mode | 71.6 deg (pm_transfer) | 60 deg (45 for CM) | fast | stability | extracted core | met |
 | startup_cm | 17.6 mV | 50 mV | slow | startup | extracted core | met |
-| startup_cm_slow_hot | -62.8 mV | 50 mV | slow, 105 C | startup | extracted core | unmet, pending |
-| model_agreement, model less transistors at gain 8 | +0.043 pp | within 0.2 pp | tt | model | model | met |
-| model_pixel_follower_gain, model_transfer_follower_gain | -0.106, -0.097% | within 0.16% | fast, slow | model | model | met |
+| startup_cm_slow_hot | -62.8 mV | 50 mV | slow, 105 C | startup | extracted core | unmet, out of reach |
+| startup_held_cm, sequencer held in reset until the supply is up | -16.5 mV | 50 mV | slow, 105 C | startup_held | extracted core | met |
+| startup_held followers | -8.8 mV (transfer) | 20 mV | slow | startup_held | extracted core | met |
+| pixel_swing_g1, top step of linearity | 408.2 to 411.4 mV | 400 to 420 mV | every corner | linearity | schematic | met |
+| pixel_full_scale_g8 (line and frames) | 153.7 to 153.8 mV | 150 to 157.5 mV | every corner | line, frames | schematic | met |
+| pixel_steps_gain_chain, eight steps against their names | +2.3 to +3.7% | 0 to +5% | every corner | gain_chain | schematic | met |
+| model_agreement, model less transistors at gain 8 | +0.100, +0.021, +0.142 pp | within 0.2 pp | tt, slow, fast | model | model | met |
+| model_stage_g8, model's stage gain against the gain_cds run | +0.081% | within 0.2% | fast | model | model | met |
 | logic_failures, logic_unknowns | 0, 0 | 0 | | sequencer | RTL | met |
-| flow_violations, routing, DRC and antenna | 0 | 0 | | flow | RTL | met |
-| flow_setup_slack, flow_hold_slack, 5% derate | 8.342, 0.141 ns | 0 ns | | flow | RTL | met |
-| noise_g8_stretch | 249.6 uV rms | 200 | fast | noise | extracted core | missed (stretch) |
+| flow_violations (routing, DRC, antenna, slew, capacitance, fanout) | 0 | 0 | | flow | RTL | met |
+| flow_setup_slack (max RC), flow_hold_slack (min RC), 5% derate | 8.368, 0.103 ns | 0 ns | | flow | RTL | met |
+| noise_g8_stretch | 251.7 uV rms | 200 | fast | noise | extracted core | missed (stretch) |
 | psrr_stretch, at 100 kHz | 59.7 dB | 50 dB | fast | psrr | extracted core | met (stretch) |
 
-Readout noise at the lower gains, printed by the noise bench without a row, is 651, 372 and 258 uV rms at gains
-1, 2 and 4 at tt (798, 446 and 299 uV rms at fast). startup_cm_slow_hot stays unmet after three recorded
-attempts. Its bench runs the line phases through the supply ramp, so line 1's pixel is reset at 0.6 V and its
-conversion clips, and at 1.62 V a clipped output pair sits 62 mV below vcm, where no CMFB can move it.
-doc/design_notes.md gives the attempts. With the phases started 1 us after the ramp, as a sequencer held in reset
-until the supply is up would start them, the same crossing read -18 mV in a scratch run of `startup` that the
-design notes describe, and the datasheet states that power-up condition.
+Readout noise at the lower gains, printed by the noise bench without a row, is 651.5, 372.4 and 258.7 uV rms at
+gains 1, 2 and 4 at tt (798.9, 447.3 and 300.6 uV rms at fast). startup_cm_slow_hot
+stays unmet and out of reach after three recorded attempts, which the row carries as out_of_reach. Its bench runs
+the line phases through the supply ramp, so line 1's pixel is reset at 0.6 V and its conversion clips, and at
+1.62 V a clipped output pair sits 62 mV below vcm, where no CMFB can move it. doc/design_notes.md gives the
+attempts. The datasheet's power-up condition, the sequencer held in reset with its clock stopped until the supply
+and references are up, is run by `startup_held`, whose rows hold at every corner and at that crossing.
 
-The model's records, too long for CI, are made by `make fpn`, `make linearity` and `make ptc` on commit 808ca30,
-whose circuits and model are those of 716933d: line fixed-pattern noise from 48 mismatch samples
+Every bench that names a pixel level sets its photocurrent from C_pd measured in its own first line and prints
+the steps that it reached, each held within 0 to +5% of its name by a pixel row. The pixel node is about 20.7 fF
+at tt with the reset device and F1, and C_pd reads 17.8 to 23.9 fF over the corners in the benches' own first lines.
+
+The model's records, too long for CI, are made by `make fpn`, `make linearity` and `make ptc` on commit 07b6f72,
+each of which refuses a tree with uncommitted changes: line fixed-pattern noise from 48 mismatch samples
 ([doc/fpn.md](doc/fpn.md)), linearity at every gain and corner beside the transistor figure at gain 1
-([doc/linearity.md](doc/linearity.md)), and the photon transfer curve with C_pd measured at the pixel node
-([doc/ptc.md](doc/ptc.md)).
+([doc/linearity.md](doc/linearity.md)), and the photon transfer curve with C_pd measured at the pixel node over
+each gain's own swing and the model's own read noise ([doc/ptc.md](doc/ptc.md)).
 
 The drawn core passes its own configuration: zero DRC errors in KLayout and in Magic, an LVS match, and the
 planted layout fault caught by LVS (SIGNOFF PASS). The block rows that the design review asked for (switch
@@ -99,7 +109,11 @@ sequencer through the stock OpenROAD flow, and plants three faults: the CMFB ref
 model_transfer_follower_gain) and ph1 and ph2 without their gap (caught by logic_failures).
 `signoff run signoff/cds_core.toml` checks the drawn core alone: DRC in KLayout and Magic, LVS against its
 schematic, its gain on the extracted layout, and the planted layout fault. While rows stand in `signoff/pending`
-a run ends in SIGNOFF OPEN.
+a run ends in SIGNOFF OPEN. `signoff run signoff/carmine.toml --release` applies the release bars, under which
+only a row with out_of_reach may stand unmet: on a clean clone of 07b6f72 it did not pass. The
+`line` runs at the sign-off corners ran past the bench's 20-minute time-out on a machine shared with the model's
+records, and the row's out_of_reach then held text where signoff takes the records of the three attempts. The
+records are now in doc/attempts/ and the time-out is 30 minutes, and the release run has not been repeated since.
 
 ## Use
 
@@ -145,29 +159,31 @@ condition are in the [datasheet](doc/datasheet.md).
 
 ## Run time
 
-Seconds of each bench in the `.ci/run` of the results above, from each run's files (deck written to log closed)
-and summed over its runs, one ngspice thread a run, up to eight at once on an otherwise idle 8-core machine. The
-two configurations run side by side. The whole `.ci/run` took 29.8 minutes of wall time (the channel's benches
-25.9 minutes, its three planted faults 2.7 minutes after them), and the benches 189 minutes together, so on two
-cores it would take about 100 minutes. The same check on the two later commits, whose benches are unchanged, took
-33.3 minutes (7d65de0) and 31.2 minutes (a0ebfb9), so the 30-minute aim is not yet met with margin. The last
-minutes of the channel's run hold only the two crossing runs of `line` and one of `noise`.
+Seconds of each bench in the `.ci/run` on a clean clone of commit 07b6f72, from each run's files (deck written to
+log closed) and summed over its runs, one ngspice thread a run, up to eight at once on an otherwise idle 8-core
+machine. The two configurations run side by side. The whole `.ci/run` took 36.7 minutes of wall time (the
+channel's benches 31.6 minutes, its three planted faults 4.2 minutes after them), and the benches 231 minutes
+together, so the 30-minute aim is missed. The last ten minutes of the channel's run hold only the two crossing
+runs of `line`, which the over-range lines took from 94.5 to 134.5 us of line time. A bench that runs the
+sequencer in d_cosim costs about seven times the CPU of one with PWL phases, for the same line time
+(doc/design_notes.md, Tools).
 
 | Bench | Runs | Seconds a run | Seconds |
 |---|---|---|---|
-| gain_ratio (24 samples at 3 corners) | 72 | 38 | 2739 |
-| offset (24 samples at 3 corners) | 72 | 31 | 2267 |
-| line (sequencer in d_cosim, 3 corners and 2 crossing rows) | 5 | 383 | 1914 |
-| noise (gains 1 to 8 at tt and fast, gain 8 elsewhere) | 4 | 259 | 1037 |
-| frames (sequencer in d_cosim) | 1 | 734 | 734 |
-| follower | 5 | 115 | 573 |
-| gain_chain | 4 | 104 | 415 |
-| model (block runs with the transistor chain beside them) | 3 | 109 | 328 |
-| linearity | 3 | 96 | 287 |
-| stability | 3 | 83 | 248 |
-| flow (two threads) | 1 | 238 | 238 |
-| gain_cds, settling, startup, psrr, power | 15 | 34 | 516 |
-| xin, ota, driver, sequencer, hold, tgate | 14 | under 2 | 23 |
+| line (sequencer in d_cosim, 3 corners and 2 crossing runs) | 5 | 597 | 2986 |
+| gain_ratio (24 samples at 3 corners) | 72 | 39 | 2803 |
+| offset (24 samples at 3 corners) | 72 | 33 | 2402 |
+| noise (gains 1 to 8 at tt and fast, gain 8 elsewhere) | 4 | 262 | 1048 |
+| frames (sequencer in d_cosim) | 1 | 811 | 811 |
+| follower | 5 | 132 | 661 |
+| startup_held (sequencer in d_cosim, 3 corners and 1 crossing run) | 4 | 164 | 657 |
+| model (block runs with the transistor chain beside them) | 3 | 187 | 560 |
+| gain_chain | 4 | 125 | 499 |
+| flow (two threads) | 1 | 345 | 345 |
+| linearity | 3 | 90 | 270 |
+| stability | 3 | 85 | 256 |
+| gain_cds, psrr, settling, startup, power | 15 | 37 | 557 |
+| ota, xin, driver, sequencer, hold, tgate | 14 | under 2 | 23 |
 
 The drawn core's own configuration (DRC, LVS, extraction, core_gain_g8 at three corners and the layout fault)
-runs beside the channel's and ends within three minutes.
+runs beside the channel's, and its checks add up to about three minutes.
