@@ -47,21 +47,25 @@ module sequencer_reset;
     end
   endtask
 
-  initial begin
-    $timeformat(-9, 0, " ns", 0);
+  // rst_n asserted with the clock stopped, held, then the clock restarted in reset
+  task automatic reset_stopped(input string when);
+    rst_n = 1'b0;
+    #1 check_reset_levels(when);
+    #(STOPPED_NS - 1) check_reset_levels(when);
 
-    // POWER-UP WITH THE CLOCK STOPPED
-    clock_enabled = 1'b0;
-    #POWER_UP_NS rst_n = 1'b0;
-    #1 check_reset_levels("before the first clock edge");
-    #(STOPPED_NS - 1) check_reset_levels("before the first clock edge");
-
-    // RESET WITH THE CLOCK RUNNING
     clock_enabled = 1'b1;
     repeat (RESET_CLOCKS) begin
       @(negedge clk);
       check_reset_levels("with the clock running");
     end
+  endtask
+
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+
+    // POWER-UP WITH THE CLOCK STOPPED
+    clock_enabled = 1'b0;
+    #POWER_UP_NS reset_stopped("before the first clock edge");
 
     rst_n = 1'b1;
     gain_code = 2'd1;
@@ -79,15 +83,7 @@ module sequencer_reset;
       failures++;
       report($sformatf("ph1 %b and gain %b where the clock stops, expected ph1 high at gain 2", ph1, gain));
     end
-    rst_n = 1'b0;
-    #1 check_reset_levels("with the clock stopped");
-    #(STOPPED_NS - 1) check_reset_levels("with the clock stopped");
-
-    clock_enabled = 1'b1;
-    repeat (RESET_CLOCKS) begin
-      @(negedge clk);
-      check_reset_levels("with the clock running");
-    end
+    reset_stopped("with the clock stopped");
 
     rst_n = 1'b1;
     repeat (CLOCKS_AFTER) begin
