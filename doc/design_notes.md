@@ -363,6 +363,13 @@ gain rows, which are now met at every corner and crossing):
   ngspice from lowering trtol to 1 for XSPICE devices, was stopped after 8.6 CPU-minutes without a clear gain
   on a loaded machine. Neither is in the benches.
 
+- **Release run on a shared machine.** The one `signoff run --release`, on a clean clone of 07b6f72 while the
+  model's records ran beside it, voided every `line` row at the sign-off corners: those runs passed the bench's
+  20-minute time-out, where an idle `.ci/run` takes about 10 minutes a run. The same run failed
+  startup_cm_slow_hot's out_of_reach, which held three sentences where signoff takes the files of the attempts'
+  records. The records are now doc/attempts/, which a scratch configuration accepted under `--release`, and `line`
+  has 30 minutes. The release run was not repeated.
+
 ## Open observations
 
 - **Held output after rd opens.** `frames` prints the differential output 0.15 us after rd opens against its value
