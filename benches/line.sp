@@ -16,8 +16,10 @@ vphoto photo 0 pwl(0 0.15 20.8u 0.15 20.801u 0 40.8u 0 40.801u 0.15 60.8u 0.15 6
 gpd pix 0 photo 0 1.4786n
 
 * SEQUENCER AT GAIN 8
-vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
-vrstn rst_n 0 pwl(0 0 0.38u 0 0.381u {vdd})
+* The clock runs from the start. rst_n rises at 0.35 us, between two rising
+* edges, and the first line's rst rises at 0.5 us.
+vclk_run clk_run 0 {vdd}
+vrstn rst_n 0 pwl(0 0 0.35u 0 0.351u {vdd})
 vgc0 gc0 0 {vdd}
 vgc1 gc1 0 {vdd}
 .include $ROOT/benches/common/sequencer.sp
@@ -25,6 +27,10 @@ vgc1 gc1 0 {vdd}
 xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd ph1e ph1 ph2
 + gain0 gain1 gain2 gain3 outp outn carmine_channel
 .include $ROOT/benches/common/mux_load.sp
+
+* reltol 1e-4: at the default 1e-3 the held outputs moved by up to 3.4 mV when the
+* largest time step went from 20 to 5 ns; at 1e-4 by 0.2 mV or less.
+.options reltol=1e-4
 
 .control
 set num_threads=1

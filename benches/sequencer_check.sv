@@ -182,6 +182,10 @@ module sequencer_check;
   // D_COSIM WRAPPER
   // The channel benches run the sequencer through its one-vector wrapper. Its bit
   // order comes from their netlist, and the wrapper must match the named ports.
+  // The wrapper makes its own clock, which rises 2.5 ns before this bench's: both
+  // take each input change on the same count of rising edges, and both have
+  // settled when the falling edge compares them.
+  logic clk_run = 1'b1;
   logic [3:0] wrapper_in;
   logic [16:0] wrapper_out, wrapper_expected;
 

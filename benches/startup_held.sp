@@ -20,7 +20,7 @@ ibias vdd ibias pwl(0 0 2u 10u)
 * SEQUENCER HELD IN RESET
 * rst_n stays low and the clock stopped until 1 us after the ramp, as the
 * power-up condition asks. Gain 8.
-vclk clk 0 pulse(0 {vdd} 3u 1n 1n 24n 50n)
+vclk_run clk_run 0 pwl(0 0 3u 0 3.001u {vdd})
 vrstn rst_n 0 pwl(0 0 3u 0 3.001u {vdd})
 vgc0 gc0 0 {vdd}
 vgc1 gc1 0 {vdd}
@@ -29,6 +29,11 @@ vgc1 gc1 0 {vdd}
 xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd ph1e ph1 ph2
 + gain0 gain1 gain2 gain3 outp outn carmine_channel
 .include $ROOT/benches/common/mux_load.sp
+
+* reltol 1e-4, as in line: there the held outputs moved by up to 3.4 mV at the
+* default 1e-3 when the largest time step went from 20 to 5 ns, and at 1e-4 by
+* 0.2 mV or less.
+.options reltol=1e-4
 
 .control
 set num_threads=1

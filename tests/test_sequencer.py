@@ -120,7 +120,7 @@ def wrapper_netlist():
 
 def test_wrapper_order_from_the_channel_netlist():
     inputs, outputs = runner.wrapper_vectors(wrapper_netlist())
-    assert inputs == ["gain_code[1]", "gain_code[0]", "rst_n", "clk"]
+    assert inputs == ["gain_code[1]", "gain_code[0]", "rst_n", "clk_run"]
     assert outputs[0] == "line_start" and outputs[-1] == "rst"
     assert outputs[1:5] == ["gain[3]", "gain[2]", "gain[1]", "gain[0]"]
     assert len(outputs) == 17
@@ -128,7 +128,7 @@ def test_wrapper_order_from_the_channel_netlist():
 
 @pytest.mark.parametrize("old, new, message", [
     ("d_wr_s d_wr_r", "d_wr_s d_wr_s", "not the 17 ports once each"),
-    ("[d_gc1 d_gc0 d_rst_n d_clk] [d_ls", "[d_gc1 d_gc0 d_rst_n d_clock] [d_ls", "unknown input node 'd_clock'"),
+    ("[d_gc1 d_gc0 d_rst_n d_clk_run] [d_ls", "[d_gc1 d_gc0 d_rst_n d_clock] [d_ls", "unknown input node 'd_clock'"),
     ("sequencer d_cosim", "sequencer d_digital", "0 d_cosim models"),
     ("+ d_wr_s d_wr_r d_rd_b d_pre d_samp d_rst] sequencer", "+ d_wr_s d_wr_r d_rd_b d_pre d_samp d_rst] other",
      "0 instances"),

@@ -265,9 +265,9 @@ The sequencer has a self-checking Icarus testbench (`benches/sequencer_check.sv`
 line timing written from the timing table above, not from the RTL. It compares every output on every clock over
 22 lines, takes the pairs of phases that must not overlap from the table above and checks their one-clock gaps,
 changes the gain code for single lines in both directions, resets the sequencer at tick 0, inside ph1 and in
-mid-line with a changed code, and checks its d_cosim wrapper against the named ports. A reset test
-(`benches/sequencer_reset.sv`) fails on any unknown output or on a phase that is not low in reset, with the clock
-stopped or running. The stock OpenROAD flow for sky130hd (`flow/`) places and routes it on a
+mid-line with a changed code, and checks its d_cosim wrapper, which also makes the channel benches' 20 MHz
+clock, against the named ports. A reset test (`benches/sequencer_reset.sv`) fails on any unknown output or on a
+phase that is not low in reset, with the clock stopped or running. The stock OpenROAD flow for sky130hd (`flow/`) places and routes it on a
 90 x 90 um die and times it with a 5% derate at the ss (1.60 V) and ff (1.95 V) libraries at -40 C, where the flow
 repairs it, and at their hot libraries after routing. KLayout DRC runs with its front-end rules.
 

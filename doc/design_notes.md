@@ -354,14 +354,30 @@ gain rows, which are now met at every corner and crossing):
   The end-of-ph1 event barely moved (181 to 161 uV), so it is not set by the OTA output load. The thermal
   noise of the OTA's wide PMOS sources (W = 192, L = 2, high gm) is the next place to look.
 
-- **Benches with the sequencer are seven times slower.** `line` costs about 4.4 s of CPU a microsecond of line
+- **Benches with the sequencer were seven times slower.** `line` cost about 4.4 s of CPU a microsecond of line
   and `linearity`, with PWL phases, about 0.6 s, in the clean-clone `.ci/run` of 07b6f72. The over-range lines
   took `line` from 94.5 to 134.5 us, and with `startup_held` the run grew to 231 CPU-minutes and 36.7 minutes on
-  8 cores. Two ways to cheapen the clock were tried in single runs of `line` at tt. A d_osc clock in place of
-  the analog clock source and its adc_bridge stopped ngspice with "time reversal in Icarus Shim VPI", because
-  the oscillator schedules its events ahead of analog steps that are later rejected. `set xtrtol=7`, which keeps
-  ngspice from lowering trtol to 1 for XSPICE devices, was stopped after 8.6 CPU-minutes without a clear gain
-  on a loaded machine. Neither is in the benches.
+  8 cores. A d_osc clock in place of the analog clock source stopped ngspice with "time reversal in Icarus Shim
+  VPI", and `set xtrtol=7` showed no clear gain. Cause, from 40 us runs of `line` at tt on an idle machine: the
+  same deck with PWL phases took 17 s, with PWL phases and the analog clock source driving only a resistor
+  68 s, and with the sequencer 81 s. The cost was the clock source's four breakpoints in every 50 ns, after each
+  of which ngspice restarts with a step a tenth of the gap to the next; 5 ns edges in place of 1 ns gave 69 s. A
+  clock from a d_source file failed with the same time reversal as d_osc: d_cosim runs Icarus up to each
+  step's end, and when the step is then cut short at a sequencer output that falls inside it, the next call
+  asks Icarus for an earlier time. Fix: the 20 MHz clock is made inside the d_cosim wrapper, gated by a
+  clk_run input, and the d_cosim output delay is 30 ns, longer than the benches' 20 ns largest step, so an
+  output inside a step is sent on at its own time plus the delay and never cuts the step. The wrapper's edges
+  sit 30 ns earlier, so the phases still move at 2.5 ns + k 50 ns (samp's falling edges at 2.503 and 16.503 us
+  as before), and rst_n is released at 0.35 us. The 40 us run then took 26 s with no time reversal.
+- **Line results moved with the time step.** With the new clock, the held outputs of `line` at tt moved by 0.9 to
+  3.4 mV between a largest step of 20 ns and of 5 ns at the default reltol, so
+  the 10 mV line's gain error went from -0.48% to +1.85% and the full-scale line's from +0.29% to +0.63% (the
+  analog clock's dense steps read +0.18% on average over the two in the clean-clone run of 99b77ec). At
+  reltol = 1e-4 the outputs move by 0.2 mV or less between the two steps: +0.20 and -0.04% for the 10 mV line,
+  +0.36 and +0.35% at full scale. `line`, `frames` and `startup_held` run at reltol = 1e-4; on an idle machine
+  a run of `line` at tt took 86 s of CPU (54 s at the default reltol), `frames` 108 s and `startup_held` 31 s.
+  `linearity`, with PWL phases at the default reltol, reads 0.047% at tt and 0.035% at reltol = 1e-4 (limit
+  0.5% of 1.2 V); it was left at the default.
 
 - **Release run on a shared machine.** The one `signoff run --release`, on a clean clone of 07b6f72 while the
   model's records ran beside it, voided every `line` row at the sign-off corners: those runs passed the bench's
