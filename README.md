@@ -27,7 +27,7 @@ ph1, where that line is converted.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 99b77ec (`signoff run` on both
+Every figure below is from one run of `.ci/run` on a clean clone of commit 557b0b3 (`signoff run` on both
 configurations), worst over the tt, slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 105 C) corners unless the row
 names a corner or a crossing. The [datasheet](doc/datasheet.md) gives every row with its minimum, typical and
 maximum, generated from the same run. The CDS-gain core (OTA, CMFB, both banks with Cf, the stage switches and
@@ -40,12 +40,12 @@ by `make crossings` on commit 5b8c372, whose circuits and benches are those of 9
 
 | Row | Figure | Limit | Corner | Bench | From | Status |
 |---|---|---|---|---|---|---|
-| channel_typical, line error at gain 8 (5 lines) | -0.02 to +0.35% | within 3% | tt | frames | extracted core | met |
-| channel_gain_change, the gain-1 line between gain-8 lines | -0.69% | within 3% | tt | frames | extracted core | met |
-| channel_corners, full scale and 10 mV lines | +0.88% | within 3% | fast | line | extracted core | met |
+| channel_typical, line error at gain 8 (5 lines) | +0.09 to +0.36% | within 3% | tt | frames | extracted core | met |
+| channel_gain_change, the gain-1 line between gain-8 lines | -0.62% | within 3% | tt | frames | extracted core | met |
+| channel_corners, full scale and 10 mV lines | +0.77% | within 3% | fast | line | extracted core | met |
 | channel_fast_low_supply (ff, 1.62 V, 105 C) | -1.00% | within 3% | fast, 1.62 V | line | extracted core | met |
-| line_after_overrange, 35 mV line after a 0.5 V line | +0.71% | within 2% | fast | line | extracted core | met |
-| line_after_overrange at ff, 1.62 V, 105 C and ss, 1.62 V, 105 C | -0.77%, +0.16% | within 2% | crossings | line | extracted core | met |
+| line_after_overrange, 35 mV line after a 0.5 V line | +0.92% | within 2% | fast | line | extracted core | met |
+| line_after_overrange at ff, 1.62 V, 105 C and ss, 1.62 V, 105 C | -0.75%, +0.15% | within 2% | crossings | line | extracted core | met |
 | noise_g8 (.noise estimate plus kT/C) | 251.7 uV rms | 300 | fast | noise | extracted core | met |
 | noise_g8_fast_low_supply | 284.4 uV rms | 300 | fast, 1.62 V | noise | extracted core | met |
 | offset_g8, mean and 3 sigma, 24 samples | 1.76 mV | 2 mV | fast | offset | extracted core | met |
@@ -110,10 +110,8 @@ model_transfer_follower_gain) and ph1 and ph2 without their gap (caught by logic
 `signoff run signoff/cds_core.toml` checks the drawn core alone: DRC in KLayout and Magic, LVS against its
 schematic, its gain on the extracted layout, and the planted layout fault. While rows stand in `signoff/pending`
 a run ends in SIGNOFF OPEN. `signoff run signoff/carmine.toml --release` applies the release bars, under which
-only a row with out_of_reach may stand unmet: on a clean clone of 07b6f72 it did not pass. The
-`line` runs at the sign-off corners ran past the bench's 20-minute time-out on a machine shared with the model's
-records, and the row's out_of_reach then held text where signoff takes the records of the three attempts. The
-records are now in doc/attempts/ and the time-out is 30 minutes, and the release run has not been repeated since.
+only a row with out_of_reach may stand unmet. On a clean clone of 557b0b3 it ended in SIGNOFF OPEN with exit 0,
+with startup_cm_slow_hot, which carries the records of its three attempts, the only open row.
 
 ## Use
 
@@ -159,31 +157,30 @@ condition are in the [datasheet](doc/datasheet.md).
 
 ## Run time
 
-Seconds of each bench in the `.ci/run` on a clean clone of commit 07b6f72, from each run's files (deck written to
-log closed) and summed over its runs, one ngspice thread a run, up to eight at once on an otherwise idle 8-core
-machine. The two configurations run side by side. The whole `.ci/run` took 36.7 minutes of wall time (the
-channel's benches 31.6 minutes, its three planted faults 4.2 minutes after them), and the benches 231 minutes
-together, so the 30-minute aim is missed. The last ten minutes of the channel's run hold only the two crossing
-runs of `line`, which the over-range lines took from 94.5 to 134.5 us of line time. A bench that runs the
-sequencer in d_cosim costs about seven times the CPU of one with PWL phases, for the same line time
-(doc/design_notes.md, Tools).
+Seconds of each bench in the `.ci/run` on a clean clone of commit 557b0b3, from each run's files (deck or
+command written to log closed) and summed over its runs, one ngspice thread a run, up to eight at once on an
+otherwise idle 8-core machine. The two configurations run side by side. The whole `.ci/run` took 12.8 minutes of
+wall time (the channel's benches 10.1 minutes, its three planted faults 2.1 minutes after them), and the benches
+78 CPU-minutes together. The benches that run the sequencer in d_cosim take its 20 MHz clock from inside the
+wrapper, not from an analog clock source, whose breakpoints made them several times slower (doc/design_notes.md,
+Tools).
 
 | Bench | Runs | Seconds a run | Seconds |
 |---|---|---|---|
-| line (sequencer in d_cosim, 3 corners and 2 crossing runs) | 5 | 597 | 2986 |
-| gain_ratio (24 samples at 3 corners) | 72 | 39 | 2803 |
-| offset (24 samples at 3 corners) | 72 | 33 | 2402 |
-| noise (gains 1 to 8 at tt and fast, gain 8 elsewhere) | 4 | 262 | 1048 |
-| frames (sequencer in d_cosim) | 1 | 811 | 811 |
-| follower | 5 | 132 | 661 |
-| startup_held (sequencer in d_cosim, 3 corners and 1 crossing run) | 4 | 164 | 657 |
-| model (block runs with the transistor chain beside them) | 3 | 187 | 560 |
-| gain_chain | 4 | 125 | 499 |
-| flow (two threads) | 1 | 345 | 345 |
-| linearity | 3 | 90 | 270 |
-| stability | 3 | 85 | 256 |
-| gain_cds, psrr, settling, startup, power | 15 | 37 | 557 |
-| ota, xin, driver, sequencer, hold, tgate | 14 | under 2 | 23 |
+| gain_ratio (24 samples at 3 corners) | 72 | 15 | 1094 |
+| offset (24 samples at 3 corners) | 72 | 13 | 946 |
+| line (sequencer in d_cosim, 3 corners and 2 crossing runs) | 5 | 100 | 500 |
+| noise (gains 1 to 8 at tt and fast, gain 8 elsewhere) | 4 | 125 | 498 |
+| follower | 5 | 62 | 310 |
+| model (block runs with the transistor chain beside them) | 3 | 89 | 266 |
+| gain_chain | 4 | 46 | 183 |
+| flow (two threads) | 1 | 182 | 182 |
+| frames (sequencer in d_cosim) | 1 | 117 | 117 |
+| linearity | 3 | 37 | 111 |
+| startup_held (sequencer in d_cosim, 3 corners and 1 crossing run) | 4 | 26 | 102 |
+| stability | 3 | 31 | 94 |
+| gain_cds, psrr, settling, startup, power | 15 | 15 | 232 |
+| ota, xin, driver, sequencer, hold, tgate | 14 | under 2 | 14 |
 
 The drawn core's own configuration (DRC, LVS, extraction, core_gain_g8 at three corners and the layout fault)
-runs beside the channel's, and its checks add up to about three minutes.
+runs beside the channel's, and its checks add up to under two minutes (108 s).

@@ -383,8 +383,8 @@ gain rows, which are now met at every corner and crossing):
   model's records ran beside it, voided every `line` row at the sign-off corners: those runs passed the bench's
   20-minute time-out, where an idle `.ci/run` takes about 10 minutes a run. The same run failed
   startup_cm_slow_hot's out_of_reach, which held three sentences where signoff takes the files of the attempts'
-  records. The records are now doc/attempts/, which a scratch configuration accepted under `--release`, and `line`
-  has 30 minutes. The release run was not repeated.
+  records. The records are now doc/attempts/ and `line` has 30 minutes. The release run on a clean clone of
+  557b0b3, where a `line` run takes under two minutes, ended in SIGNOFF OPEN with exit 0 and only that row open.
 
 ## Open observations
 
