@@ -36,7 +36,7 @@ marked "extracted core"; the followers, sampling capacitors, reset device and bi
 areas and estimated wire loads. signoff's own table calls a row "schematic" whenever any of its cells is one.
 "model" marks figures of the Python model, whose block runs are made in the same bench at the same corner. The
 same rows at five more crossings of the specification's ranges are in [doc/crossings.md](doc/crossings.md), made
-by `make crossings` on commit 5b8c372, whose circuits and benches are those of 99b77ec apart from the model bench.
+by `make crossings` on commit e3847d7, whose circuits and benches are those of 557b0b3.
 
 | Row | Figure | Limit | Corner | Bench | From | Status |
 |---|---|---|---|---|---|---|

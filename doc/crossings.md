@@ -1,10 +1,11 @@
 # Corners and crossings
 
-Made by `make crossings` (commit 5b8c372). Each bench below ran once at the three sign-off corners and at
-the five crossings that the specification's ranges allow, on the schematic, with the drawn core extracted
-where it has a layout. Mismatch rows (offset_g8, gain_ratio_sigma) and the whole-channel frames bench are
-not part of this run. A row with a crossing setting of its own (`at`) is signed off by `signoff run` and
-not repeated here. Each cell holds the worst value at that corner.
+Made by `make crossings` (commit e3847d7; the tree also held uncommitted sequencer and readout files that none of
+these benches reads). Each bench below ran once at the three sign-off corners and at the five crossings that the
+specification's ranges allow, on the schematic, with the drawn core extracted where it has a layout. Mismatch rows
+(offset_g8, gain_ratio_sigma) and the whole-channel frames bench are not part of this run. A row with a crossing
+setting of its own (`at`) is signed off by `signoff run` and not repeated here. Each cell holds the worst value at
+that corner.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -21,7 +22,7 @@ Benches: `follower`, `tgate`, `hold`, `xin`, `driver`, `ota`, `gain_cds`, `settl
 
 | Row | Limit | Unit | tt | slow | fast | slow_hot | fast_low_supply | fast_cold | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| channel_corners | within 3 | % | 0.3526 | 0.3668 | 0.8794 | 0.3137 | -1.005 | 0.7384 | -0.241 | 1.46 |
+| channel_corners | within 3 | % | 0.3619 | 0.3658 | 0.7709 | 0.2435 | -0.9973 | 0.7545 | -0.5166 | 1.317 |
 | noise_g8 | at most 300 | uV rms | 221.8 | 181.9 | 251.7 | 240.3 | 284.4 | 189.9 | 206.6 | 220.4 |
 | gain_cds_g1 | within 1 | % | -0.1912 | -0.2062 | -0.09331 | -0.1668 | -0.1942 | -0.2941 | -0.2325 | -0.09838 |
 | gain_cds_g2 | within 1 | % | -0.1911 | -0.2255 | -0.1642 | -0.1693 | -0.1907 | -0.2172 | -0.2349 | -0.1551 |
@@ -61,14 +62,14 @@ Benches: `follower`, `tgate`, `hold`, `xin`, `driver`, `ota`, `gain_cds`, `settl
 | pixel_swing_g1 | 400 to 420 | mV | 409.7 | 408.2 | 411.4 | 408.8 | 411.3 | 411.8 | 413.1 | 409.3 |
 | pixel_full_scale_g8 | 150 to 157.5 | mV | 153.7 | 153.7 | 153.8 | 153.8 | 153.7 | 153.8 | 153.8 | 153.7 |
 | pixel_steps_gain_chain | 0 to 5 | % | 3.27 | 2.997 | 3.65 | 2.396 | 2.993 | 3.653 | 3.653 | 2.94 |
-| pixel_small_step | 10 to 10.5 | mV | 10.28 | 10.27 | 10.14 | 10.15 | 10.03 | 10.3 | 10.28 | 10.18 |
-| pixel_overrange_step | 500 to 525 | mV | 511.3 | 507.7 | 514.7 | 513.8 | 516 | 510.8 | 504.2 | 516.4 |
-| pixel_after_overrange_step | 30 to 40 | mV | 35.97 | 35.93 | 36.04 | 35.84 | 35.89 | 36.02 | 35.98 | 35.94 |
-| line_after_overrange | within 2 | % | 0.2604 | 0.4383 | 0.7062 | 0.1601 | -0.7693 | 0.8513 | -0.2435 | 1.26 |
+| pixel_small_step | 10 to 10.5 | mV | 10.28 | 10.27 | 10.14 | 10.15 | 10.03 | 10.29 | 10.28 | 10.18 |
+| pixel_overrange_step | 500 to 525 | mV | 511.3 | 507.7 | 514.7 | 513.8 | 516 | 510.8 | 504.2 | 516.5 |
+| pixel_after_overrange_step | 30 to 40 | mV | 35.97 | 35.93 | 36.04 | 35.84 | 35.89 | 36.02 | 35.99 | 35.94 |
+| line_after_overrange | within 2 | % | 0.2971 | 0.3695 | 0.9232 | 0.1472 | -0.7478 | 1.047 | -0.3485 | 1.429 |
 
 ## Gain spread
 
-The channel and gain_chain rows read -1.00% to +1.46% over every corner and crossing above (limit within 2%).
+The channel and gain_chain rows read -1.00% to +1.32% over every corner and crossing above (limit within 2%).
 
 ## Missed
 
