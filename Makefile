@@ -34,6 +34,10 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 # The core's netlist carries its children's subcircuits.
 build/netlist/cds_core.spice: $(wildcard xschem/*.sch)
 
+# The readout's netlist is generated and committed; this rewrites it after a change to its generator.
+spice/carmine_readout.spice: carmine/readout_netlist.py
+	python3 -m carmine.readout_netlist
+
 build/sequencer.vvp: rtl/carmine_sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^

@@ -1,7 +1,7 @@
 core_gain: drawn CDS-gain core from a 2 kOhm source, two steps at each gain
 
 .include $ROOT/build/netlist/bias.spice
-.include $ROOT/build/netlist/tgate.spice
+.include $ROOT/build/netlist/column_hold.spice
 .include $ROOT/benches/common/levels.sp
 .include $ROOT/benches/common/phases.sp
 .include $ROOT/benches/common/gain_cds_run.sp
@@ -17,6 +17,6 @@ xbias ibias nbias pbias ncas pcas vcmfb vdd 0 bias
 * OTA's sinks, joined here by wires as in the level above.
 xcore xin vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn outp outn
 + cmfb cmfb nbias pbias ncas pcas vcmfb vdd 0 cds_core
-.include $ROOT/benches/common/mux_load.sp
+.include $ROOT/benches/common/column_load.sp
 
 .end

@@ -19,10 +19,10 @@ gpd pix 0 photo 0 1.4786n
 * The code is set in the middle of the line before the one it is meant for: gain
 * code 3 (gain 8) for lines 1 to 6, 0 (gain 1) for line 7 alone, and 3 again for
 * line 8. Each line is converted in the next one, at its own gain.
-* The clock runs from the start. rst_n rises at 0.35 us, between two rising
-* edges, and the first line's rst rises at 0.5 us.
+* The clock runs from the start. rst_n rises at 0.4 us, inside the 25 ns before
+* an edge at 22.5 ns + k 50 ns, and the first line's rst rises at 0.5 us.
 vclk_run clk_run 0 {vdd}
-vrstn rst_n 0 pwl(0 0 0.35u 0 0.351u {vdd})
+vrstn rst_n 0 pwl(0 0 0.4u 0 0.401u {vdd})
 vgc0 gc0 0 pwl(0 {vdd} 110u {vdd} 110.001u 0 130u 0 130.001u {vdd})
 vgc1 gc1 0 pwl(0 {vdd} 110u {vdd} 110.001u 0 130u 0 130.001u {vdd})
 .include $ROOT/benches/common/sequencer.sp
@@ -31,7 +31,7 @@ vgc1 gc1 0 pwl(0 {vdd} 110u {vdd} 110.001u 0 130u 0 130.001u {vdd})
 xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd ph1e ph1 ph2
 + gain0 gain1 gain2 gain3 outp outn carmine_channel
 
-.include $ROOT/benches/common/mux_load.sp
+.include $ROOT/benches/common/column_load.sp
 
 * reltol 1e-4, as in line: there the held outputs moved by up to 3.4 mV at the
 * default 1e-3 when the largest time step went from 20 to 5 ns, and at 1e-4 by

@@ -11,6 +11,6 @@ xf2 xin f2out nbias vdd 0 transfer_follower
 xbias ibias nbias pbias ncas pcas vcmfb vdd 0 bias
 xcore f2out vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn outp outn cmfb cmfb
 + nbias pbias ncas pcas vcmfb vdd 0 cds_core
-.include $ROOT/benches/common/mux_load.sp
+.include $ROOT/benches/common/column_load.sp
 
 .end

@@ -24,7 +24,7 @@ r_gain3 q_gain3 gain3 200
 xbias ibias nbias pbias ncas pcas vcmfb vdd 0 bias
 xcore in vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn outp outn cmfb cmfb
 + nbias pbias ncas pcas vcmfb vdd 0 cds_core
-.include $ROOT/benches/common/mux_load.sp
+.include $ROOT/benches/common/column_load.sp
 
 .control
 set num_threads=1

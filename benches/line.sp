@@ -16,17 +16,17 @@ vphoto photo 0 pwl(0 0.15 20.8u 0.15 20.801u 0 40.8u 0 40.801u 0.15 60.8u 0.15 6
 gpd pix 0 photo 0 1.4786n
 
 * SEQUENCER AT GAIN 8
-* The clock runs from the start. rst_n rises at 0.35 us, between two rising
-* edges, and the first line's rst rises at 0.5 us.
+* The clock runs from the start. rst_n rises at 0.4 us, inside the 25 ns before
+* an edge at 22.5 ns + k 50 ns, and the first line's rst rises at 0.5 us.
 vclk_run clk_run 0 {vdd}
-vrstn rst_n 0 pwl(0 0 0.35u 0 0.351u {vdd})
+vrstn rst_n 0 pwl(0 0 0.4u 0 0.401u {vdd})
 vgc0 gc0 0 {vdd}
 vgc1 gc1 0 {vdd}
 .include $ROOT/benches/common/sequencer.sp
 
 xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd ph1e ph1 ph2
 + gain0 gain1 gain2 gain3 outp outn carmine_channel
-.include $ROOT/benches/common/mux_load.sp
+.include $ROOT/benches/common/column_load.sp
 
 * reltol 1e-4: at the default 1e-3 the held outputs moved by up to 3.4 mV when the
 * largest time step went from 20 to 5 ns; at 1e-4 by 0.2 mV or less.

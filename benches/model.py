@@ -88,7 +88,7 @@ def core():
     return [
         "xcore f2out vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn outp outn cmfb cmfb",
         "+ nbias pbias ncas pcas vcmfb vdd 0 cds_core",
-        f".include {ROOT}/benches/common/mux_load.sp",
+        f".include {ROOT}/benches/common/column_load.sp",
     ]
 
 
@@ -302,7 +302,7 @@ def chain_deck():
         "vq_gain gain 0 {vdd}",
         "xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd ph1e ph1 ph2",
         "+ gain gain gain gain outp outn carmine_channel",
-        f".include {ROOT}/benches/common/mux_load.sp",
+        f".include {ROOT}/benches/common/column_load.sp",
         ".control",
         "set num_threads=1",
         "* As in the hold run, the shared levels need a tighter reltol than the default",
@@ -397,17 +397,17 @@ def noise_copy_deck(name, store, level):
 def noise_stage_deck(name, configuration, gain, level, held_output):
     """F2 reading Cr into the bank in ph1, or Cs into the amplifying stage in ph2."""
     store, read = ("cr", "rd_r") if configuration == "ph1" else ("cs", "rd_s")
-    phases = ("rd", "ph1e", "ph1") if configuration == "ph1" else ("rd", "ph2")
+    phases = ("rd", "ph1e", "ph1") if configuration == "ph1" else ("rd", "ph2", "hold", "hold_e")
     groups = tuple(f"gain{index}" for index in range(model.GAINS.index(gain) + 1))
     lines = header(f"model noise: stage in {configuration} at gain {gain}, {store.capitalize()} at {level} V")
     lines += [f"xcb cb 0 {MIM_1PF}", *aid("cb", RESET_LEVEL), *aid("cr", RESET_LEVEL if store == "cr" else level),
               *aid("cs", level),
               *phase_levels((read,) + phases + groups,
                             ("pre", "rd_b", "rd_r", "rd_s", "wr_r", "wr_s", "rd", "ph1e", "ph1", "ph2",
-                             "gain0", "gain1", "gain2", "gain3")),
+                             "gain0", "gain1", "gain2", "gain3", "hold", "hold_e")),
               *transfer_follower(), *core(), *summing_aids(held_output)]
     if configuration == "ph2":
-        return "\n".join(lines + noise_control(name, "v(muxp,muxn)", "muxp"))
+        return "\n".join(lines + noise_control(name, "v(xload.plate_ap,xload.plate_an)", "xload.plate_ap"))
 
     # The charge left on each summing node when ph1e opens reaches the output as (Cf plate) + (Cu/Cf)(each
     # bank plate) - (Ctot/Cf)(summing node), all at that instant, so the terms are combined before the

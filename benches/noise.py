@@ -49,7 +49,7 @@ PH1_SOURCES_DRAWN = {
 }
 
 PHASES = ("rst", "samp", "pre", "rd_b", "wr_r", "wr_s", "rd_r", "rd_s", "rd",
-          "ph1e", "ph1", "ph2", "gain0", "gain1", "gain2", "gain3")
+          "ph1e", "ph1", "ph2", "gain0", "gain1", "gain2", "gain3", "hold", "hold_e")
 
 # Gain setting, its groups high and the units of each side's bank
 GAIN_GROUPS = {1: ("gain0",), 2: ("gain0", "gain1"), 4: ("gain0", "gain1", "gain2"),
@@ -65,7 +65,7 @@ CONFIGURATIONS = {
     "cr": (("rd_b", "wr_r", "ph2"), ("cb", "cs", "line", "summing")),
     "cs": (("rd_b", "wr_s", "ph2"), ("cb", "cr", "line", "summing")),
     "ph1": (("rd_r", "rd", "ph1e", "ph1"), ("cr", "cb", "cs", "reset")),
-    "ph2": (("rd_s", "rd", "ph2"), ("cs", "cb", "cr", "summing")),
+    "ph2": (("rd_s", "rd", "ph2", "hold", "hold_e"), ("cs", "cb", "cr", "summing")),
 }
 
 FIGURES = {"cb": ["gain_f1", "c_xin"], "cr": ["gain_f2", "c_cb_xin"], "cs": ["gain_f2", "c_cb_xin"],
@@ -162,7 +162,7 @@ def deck(name, configuration, gain, pixel_level, bank_level, held_output):
         *phase_sources(high),
         "",
         CHANNEL_LINE,
-        f".include {ROOT}/benches/common/mux_load.sp",
+        f".include {ROOT}/benches/common/column_load.sp",
         "",
         "* OPERATING-POINT AIDS",
         *aids(floating, bank_level, held_output),
@@ -205,12 +205,12 @@ def deck(name, configuration, gain, pixel_level, bank_level, held_output):
         lines += frozen_lines
         control += frozen_control
     else:
-        output = "v(muxp,muxn)"
+        output = "v(xload.plate_ap,xload.plate_an)"
         lines += [f"ics 0 {CHANNEL}.cs dc 0 ac 0"]
         control += [
             "alter ics acmag=1",
             f"ac lin 1 {PROBE_HZ} {PROBE_HZ}",
-            f"let gain_stage = mag(v(muxp,muxn)/v({CHANNEL}.cs))",
+            f"let gain_stage = mag(v(xload.plate_ap,xload.plate_an)/v({CHANNEL}.cs))",
             "print gain_stage",
             "alter ics acmag=0",
         ]

@@ -25,11 +25,9 @@ bcm cmfb_dc 0 v = (v(outp) + v(outn))/2 - v(vcm) + v(vcmfb)
 lcm cmfb_dc cmfb 1e6
 
 * LOADS
-xdrive3 high mux_en mux_en_b vdd 0 phase_driver
-xmuxp outp muxp mux_en mux_en_b vdd 0 tgate
-xmuxn outn muxn mux_en mux_en_b vdd 0 tgate
-cmuxp muxp 0 2p
-cmuxn muxn 0 2p
+xload outp outn load_vref load_vocm high high 0 0 load_vref load_vref load_vocm load_vocm vdd 0 column_hold
+vload_vref load_vref 0 0.45
+vload_vocm load_vocm 0 0.85
 xcfp vcm outp sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 xcfn vcm outn sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 

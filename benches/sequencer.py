@@ -31,9 +31,12 @@ PAIRS_HEADER = ("First phase", "Second phase", "Hazard of an overlap")
 # WRAPPER NETLIST
 # Bridge nodes of the d_cosim instance and the ports they stand for
 WRAPPER_INPUTS = {"d_clk_run": "clk_run", "d_rst_n": "rst_n", "d_gc0": "gain_code[0]", "d_gc1": "gain_code[1]"}
+COLUMNS = 64
 WRAPPER_OUTPUTS = dict(
     {f"d_{phase}": phase for phase in PHASES},
     d_g0="gain[0]", d_g1="gain[1]", d_g2="gain[2]", d_g3="gain[3]", d_ls="line_start",
+    d_hold="hold", d_hold_e="hold_e", d_ro_read="ro_read", d_ro_valid="ro_valid",
+    **{f"d_sel{column}": f"sel[{column}]" for column in range(COLUMNS)},
 )
 COSIM_MODEL = re.compile(r"^\.model\s+(\S+)\s+d_cosim\b", re.MULTILINE | re.IGNORECASE)
 COSIM_INSTANCE = re.compile(r"^(a\S*)\s*\[([^\]]*)\]\s*\[([^\]]*)\]\s*(\S+)\s*$", re.IGNORECASE)

@@ -8,11 +8,14 @@
   logic rst, samp, pre, rd_b, wr_r, wr_s, rd_r, rd_s, rd, ph1e, ph1, ph2;
   logic [3:0] gain;
   logic line_start;
+  logic hold, hold_e, ro_read, ro_valid;
+  logic [63:0] sel;
 
   carmine_sequencer dut (
     .clk, .rst_n, .gain_code,
     .rst, .samp, .pre, .rd_b, .wr_r, .wr_s, .rd_r, .rd_s, .rd, .ph1e, .ph1, .ph2,
-    .gain, .line_start
+    .gain, .line_start, .hold, .hold_e, .sel, .ro_read, .ro_valid
   );
 
-  always #(TICK_NS / 2) if (clock_enabled || clk) clk = ~clk;
+  // Rising edges at k TICK_NS, 2.5 ns after those of the d_cosim wrapper's clock
+  initial #(TICK_NS / 2.0) forever #(TICK_NS / 2.0) if (clock_enabled || clk) clk = ~clk;

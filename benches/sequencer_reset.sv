@@ -3,23 +3,26 @@
 
 module sequencer_reset;
 
-  localparam int TICK_NS = 50;
-  localparam int POWER_UP_NS = 100;            // rst_n unknown, clock stopped
-  localparam int STOPPED_NS = 1000;            // rst_n low, clock stopped
+  localparam int TICK_NS = 25;
+  localparam int LINE_TICKS = 800;
+  localparam int POWER_UP_NS = 100;                   // rst_n unknown, clock stopped
+  localparam int STOPPED_NS = 1000;                   // rst_n low, clock stopped
   localparam int RESET_CLOCKS = 4;
-  localparam int CLOCKS_AFTER = 2 * 400 + 10;  // two whole lines and a few clocks
-  localparam int STOP_CLOCKS = 400 + 60;       // into ph1 of the second line, gain groups loaded
-  localparam int REPORT_LIMIT = 20;            // messages printed
+  localparam int CLOCKS_AFTER = 3 * LINE_TICKS + 10;  // three whole lines and a few clocks
+  localparam int STOP_CLOCKS = LINE_TICKS + 120;      // into ph1 of the second line, gain groups loaded
+  localparam int SCAN_STOP_CLOCKS = LINE_TICKS + 581; // into a read of column 5 in the second line's scan
+  localparam int REPORT_LIMIT = 20;                   // messages printed
 
   `include "sequencer_dut.svh"
 
   initial gain_code = 2'd3;
 
-  // Every output bit, line_start first
-  logic [16:0] outputs;
-  assign outputs = {line_start, gain, ph2, ph1, ph1e, rd, rd_s, rd_r, wr_s, wr_r, rd_b, pre, samp, rst};
+  // Every output bit, sel first
+  logic [84:0] outputs;
+  assign outputs = {sel, ro_valid, ro_read, hold_e, hold, line_start, gain,
+                    ph2, ph1, ph1e, rd, rd_s, rd_r, wr_s, wr_r, rd_b, pre, samp, rst};
 
-  localparam logic [16:0] RESET_LEVELS = {1'b0, 4'b0001, 12'b0};  // every phase low, gain 1
+  localparam logic [84:0] RESET_LEVELS = {68'b0, 4'b0001, 12'b0};  // every output low but gain 1
 
   int unknowns = 0;
   int failures = 0;
@@ -35,7 +38,7 @@ module sequencer_reset;
     found = 0;
     for (int index = 0; index < $bits(outputs); index++)
       if ($isunknown(outputs[index])) found++;
-    if (found > 0) report($sformatf("unknown outputs %b", outputs));
+    if (found > 0) report($sformatf("unknown outputs %h", outputs));
     unknowns += found;
   endtask
 
@@ -43,7 +46,7 @@ module sequencer_reset;
     check_known();
     if (!$isunknown(outputs) && outputs !== RESET_LEVELS) begin
       failures++;
-      report($sformatf("outputs %b in reset %s, expected %b", outputs, when, RESET_LEVELS));
+      report($sformatf("outputs %h in reset %s, expected %h", outputs, when, RESET_LEVELS));
     end
   endtask
 
@@ -84,6 +87,22 @@ module sequencer_reset;
       report($sformatf("ph1 %b and gain %b where the clock stops, expected ph1 high at gain 2", ph1, gain));
     end
     reset_stopped("with the clock stopped");
+
+    // ASSERTION WITH THE CLOCK STOPPED IN A SCAN
+    // The token registers take the falling edge, apart from the others. The clock
+    // stops low in a read of column 5, with the token and ro_read high.
+    rst_n = 1'b1;
+    repeat (SCAN_STOP_CLOCKS) begin
+      @(negedge clk);
+      check_known();
+    end
+    clock_enabled = 1'b0;
+    #(2 * TICK_NS);
+    if (!(ro_read && sel == 64'd1 << 5)) begin
+      failures++;
+      report($sformatf("ro_read %b and sel %h where the clock stops, expected a read of column 5", ro_read, sel));
+    end
+    reset_stopped("with the clock stopped in a scan");
 
     rst_n = 1'b1;
     repeat (CLOCKS_AFTER) begin

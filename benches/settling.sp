@@ -18,7 +18,7 @@ xf2 xin f2out nbias vdd 0 transfer_follower
 xbias ibias nbias pbias ncas pcas vcmfb vdd 0 bias
 xcore f2out vcm refp refn rd ph1e ph1 ph2 gain0 gain1 gain2 gain3 outp outn outp outn cmfb cmfb
 + nbias pbias ncas pcas vcmfb vdd 0 cds_core
-.include $ROOT/benches/common/mux_load.sp
+.include $ROOT/benches/common/column_load.sp
 
 .control
 set num_threads=1
@@ -28,7 +28,10 @@ let vout_diff = v(outp) - v(outn)
 
 * rd_s closes at 44.15 us
 meas tran out_4us find vout_diff at=48.15u
-meas tran out_final find vout_diff at=53.9u
+* The final value is taken just before hold_e opens at 13.80 us, where the column hold
+* freezes its charge. The hold's own switch kicks the output by about 0.5 mV as it opens
+* at 13.85 us, which the held charge no longer sees.
+meas tran out_final find vout_diff at=53.79u
 let error = (out_4us - out_final) * 1000
 echo "error_mv = $&error"
 echo "out_final_v = $&out_final"

@@ -128,12 +128,11 @@ rservo servo cmfb 10meg
 lholdp xcore.inn fbp 1e6
 lholdn xcore.inp fbn 1e6
 
-* MUX LINE LOAD
-xdrivemux vdd mux_en mux_en_b vdd 0 phase_driver
-xmuxp outp muxp mux_en mux_en_b vdd 0 tgate
-xmuxn outn muxn mux_en mux_en_b vdd 0 tgate
-xcmuxp muxp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2
-xcmuxn muxn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2
+* COLUMN HOLD LOAD
+* Tracking in amplify, as from 4.15 us on, and open in reset.
+xload outp outn load_vref load_vocm ph2 ph2 0 0 load_vref load_vref load_vocm load_vocm vdd 0 column_hold
+vload_vref load_vref 0 0.45
+vload_vocm load_vocm 0 0.85
 .ends
 
 * SUPPLY AND LEVELS

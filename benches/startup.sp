@@ -23,7 +23,7 @@ ipd pix 0 0
 
 xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd ph1e ph1 ph2
 + gain0 gain1 gain2 gain3 outp outn carmine_channel
-.include $ROOT/benches/common/mux_load.sp
+.include $ROOT/benches/common/column_load.sp
 
 .control
 set num_threads=1

@@ -28,7 +28,7 @@ vgc1 gc1 0 {vdd}
 
 xdut vdd 0 ibias vrst pix refp refn vcm rst samp pre rd_b wr_r wr_s rd_r rd_s rd ph1e ph1 ph2
 + gain0 gain1 gain2 gain3 outp outn carmine_channel
-.include $ROOT/benches/common/mux_load.sp
+.include $ROOT/benches/common/column_load.sp
 
 * reltol 1e-4, as in line: there the held outputs moved by up to 3.4 mV at the
 * default 1e-3 when the largest time step went from 20 to 5 ns, and at 1e-4 by

@@ -407,3 +407,67 @@ what their documents say.
        pages, when its runs start and when its page is written, and names its
        commit. All three were rerun on one clean commit.
      - each record's commit line, and the tree tests of the records
+
+Fifth round: the column readout
+-------------------------------
+
+The plan for the readout (a hold capacitor pair per channel, a 64:1 scan read
+by a flip-around output driver into the ADC's load, and the scan in the
+sequencer) was reviewed before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - Both select switches sit in series with Ch inside the read loop. At
+       the size of the channel's tgate they reach 7.6 kOhm at slow and put a
+       pole near the loop's crossover; widening both to 2.3 kOhm puts 1.7 pF
+       on the input bus.
+     - breaks the read loop
+     - Plate A's switch is a wide lvt transmission gate, whose off
+       capacitance sits on the output bus; plate B's is a single nfet at
+       vref; the driver has a PMOS input pair. 1.89 kOhm in all at slow, 1.7
+       fF off on the input bus.
+     - readout_select_ohm at slow, readout_bus_off_ff, pm_readout (with the
+       select switches as 1.15 kOhm each, not yet the cell itself),
+       readout_settling
+   * - R38
+     - With a one-clock reset, sel changes on the edge where ro_read
+       changes, and a zero-delay bench passes an early or late sel.
+     - breaks the function
+     - The token moves on the falling edge in the middle of the reset clock;
+       the flow constrains that half-cycle path; the readout bench runs sel
+       0.7 ns early and late, the spread that the routed sequencer gives.
+     - readout_settling with skewed sel; flow_setup_slack and
+       flow_hold_slack at 40 MHz; logic_failures
+   * - R39
+     - A floating pair drifts toward its buses through the off switches at
+       ff, 1.62 V, 105 C, by an amount that depends on the neighbours.
+     - breaks hold_droop_readout
+     - Plate A is clamped to vocm from after the hold until its read, and
+       plate B's select nfet is standard-Vt, which leaks about a third of an
+       lvt device hot.
+     - hold_droop_readout at fast and at ff, 1.62 V, 105 C
+   * - R40
+     - The pad node carries about 31 pF at 40 MHz, and an output gm of 5 mS
+       leaves 46 degrees at a feedback factor of 0.6.
+     - breaks pm_readout
+     - Class-AB output stage with its Miller capacitors returned to the
+       cascode sources. Met at tt, fast and ff, 1.62 V; 52.4 degrees at slow,
+       where the output stage's standing current falls to 0.39 mA.
+     - pm_readout at feedback factors 0.4 and 0.6 (pending at slow)
+   * - R41
+     - samp fell at 16.00 us, where the scan resets the driver for a column,
+       so the kick of the joined pads reached the signal sample and not the
+       reset sample.
+     - risk to offset_g8 and fixed-pattern noise
+     - Both samp phases end at 1.95 and 15.95 us, inside a read; the
+       sequencer bench checks that every samp, wr_r and wr_s edge inside a
+       scan falls inside a read.
+     - logic_failures; offset_g8_scan not yet built (pending)

@@ -49,4 +49,6 @@ puts "result max_fanout [sta::max_fanout_violation_count]"
 
 report_checks -path_delay max -corner slow_cold -format full_clock_expanded -digits 3
 report_checks -path_delay min -corner fast_cold -format full_clock_expanded -digits 3
+# Token registers to sel, launched on the falling edge
+report_checks -path_delay max -corner slow_cold -to $tokens -format full_clock_expanded -digits 3
 puts "result antenna [check_antennas -report_file $::env(ANTENNA_REPORT)]"

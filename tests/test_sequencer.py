@@ -121,17 +121,28 @@ def wrapper_netlist():
 def test_wrapper_order_from_the_channel_netlist():
     inputs, outputs = runner.wrapper_vectors(wrapper_netlist())
     assert inputs == ["gain_code[1]", "gain_code[0]", "rst_n", "clk_run"]
-    assert outputs[0] == "line_start" and outputs[-1] == "rst"
-    assert outputs[1:5] == ["gain[3]", "gain[2]", "gain[1]", "gain[0]"]
-    assert len(outputs) == 17
+    assert outputs[:64] == [f"sel[{column}]" for column in range(63, -1, -1)]
+    assert outputs[64:69] == ["ro_valid", "ro_read", "hold_e", "hold", "line_start"]
+    assert outputs[69:73] == ["gain[3]", "gain[2]", "gain[1]", "gain[0]"]
+    assert outputs[-1] == "rst"
+    assert len(outputs) == 85
+
+
+def test_wrapper_netlist_bridges_every_output_but_line_start():
+    text = wrapper_netlist()
+    for name in ["hold", "hold_e", "ro_read", "ro_valid", "sel0", "sel63", "gain3", "rst"]:
+        assert f"\nr_{name} q_{name} {name} 200\n" in text
+    assert "q_line_start" not in text
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("d_wr_s d_wr_r", "d_wr_s d_wr_s", "not the 17 ports once each"),
-    ("[d_gc1 d_gc0 d_rst_n d_clk_run] [d_ls", "[d_gc1 d_gc0 d_rst_n d_clock] [d_ls", "unknown input node 'd_clock'"),
+    ("d_wr_s d_wr_r", "d_wr_s d_wr_s", "not the 85 ports once each"),
+    ("d_sel1 d_sel0", "d_sel1 d_sel1", "not the 85 ports once each"),
+    ("d_sel1 d_sel0", "d_sel1", "not the 85 ports once each"),
+    ("[d_gc1 d_gc0 d_rst_n d_clk_run] [d_sel63", "[d_gc1 d_gc0 d_rst_n d_clock] [d_sel63", "unknown input node 'd_clock'"),
+    ("d_hold d_ls d_g3", "d_hold d_line d_g3", "unknown output node 'd_line'"),
     ("sequencer d_cosim", "sequencer d_digital", "0 d_cosim models"),
-    ("+ d_wr_s d_wr_r d_rd_b d_pre d_samp d_rst] sequencer", "+ d_wr_s d_wr_r d_rd_b d_pre d_samp d_rst] other",
-     "0 instances"),
+    ("d_pre d_samp d_rst] sequencer", "d_pre d_samp d_rst] other", "0 instances"),
 ])
 def test_garbled_wrapper_netlist_fails(old, new, message):
     text = wrapper_netlist()
@@ -173,7 +184,7 @@ def test_pair_added_to_the_table_is_checked(tmp_path):
     assert result.returncode == 0, result.stderr
     failures = runner.read_count(result.stdout, "failures")
     assert failures > 0
-    assert "no clock between ph2 and rd_s" in (tmp_path / "sequencer_check.log").read_text()
+    assert "less than 50 ns between ph2 and rd_s" in (tmp_path / "sequencer_check.log").read_text()
 
 
 def test_runner_fails_without_the_table(tmp_path):
@@ -186,11 +197,19 @@ def test_runner_fails_without_the_table(tmp_path):
     assert "tables of phase pairs" in result.stderr
 
 
-def test_wrong_wrapper_order_is_caught(tmp_path):
+@pytest.mark.parametrize("old, new", [
+    ("d_wr_s d_wr_r d_rd_b", "d_wr_r d_wr_s d_rd_b"),
+    ("d_sel4 d_sel3 d_sel2", "d_sel3 d_sel4 d_sel2"),
+    ("d_ro_valid d_ro_read", "d_ro_read d_ro_valid"),
+])
+def test_wrong_wrapper_order_is_caught(tmp_path, old, new):
     netlist = wrapper_netlist()
-    assert "+ d_wr_s d_wr_r d_rd_b" in netlist
+    start = netlist.index("\naseq ")
+    end = netlist.index("\n", netlist.index("] sequencer", start))
+    instance = netlist[start:end]
+    assert instance.count(old) == 1
     path = tmp_path / "sequencer.sp"
-    path.write_text(netlist.replace("+ d_wr_s d_wr_r d_rd_b", "+ d_wr_r d_wr_s d_rd_b"))
+    path.write_text(netlist[:start] + instance.replace(old, new) + netlist[end:])
     result = run_sequencer(tmp_path, "--wrapper-netlist", str(path))
     assert result.returncode == 0, result.stderr
     assert runner.read_count(result.stdout, "failures") > 0

@@ -3,7 +3,7 @@
 
 vq_rst q_rst 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 20u 0) r=0
 r_rst q_rst rst 200
-vq_samp q_samp 0 pwl(0 0 1.1u 0 1.101u {vdd} 2u {vdd} 2.001u 0 15.1u 0 15.101u {vdd} 16u {vdd} 16.001u 0 20u 0) r=0
+vq_samp q_samp 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.95u {vdd} 1.951u 0 15.1u 0 15.101u {vdd} 15.95u {vdd} 15.951u 0 20u 0) r=0
 r_samp q_samp samp 200
 vq_pre q_pre 0 pwl(0 0 2.05u 0 2.051u {vdd} 2.1u {vdd} 2.101u 0 4.05u 0 4.051u {vdd} 4.1u {vdd} 4.101u 0 14.05u 0 14.051u {vdd} 14.25u {vdd} 14.251u 0 16.1u 0 16.101u {vdd} 16.15u {vdd} 16.151u 0 20u 0) r=0
 r_pre q_pre pre 200
@@ -25,3 +25,7 @@ vq_ph1 q_ph1 0 pwl(0 0 2.15u 0 2.151u {vdd} 3.95u {vdd} 3.951u 0 20u 0) r=0
 r_ph1 q_ph1 ph1 200
 vq_ph2 q_ph2 0 pwl(0 {vdd} 2.1u {vdd} 2.101u 0 4.05u 0 4.051u {vdd} 20u {vdd}) r=0
 r_ph2 q_ph2 ph2 200
+vq_hold q_hold 0 pwl(0 0 4.15u 0 4.151u {vdd} 13.85u {vdd} 13.851u 0 20u 0) r=0
+r_hold q_hold hold 200
+vq_hold_e q_hold_e 0 pwl(0 0 4.15u 0 4.151u {vdd} 13.8u {vdd} 13.801u 0 20u 0) r=0
+r_hold_e q_hold_e hold_e 200

@@ -1,9 +1,11 @@
 # carmine-column
 
-carmine-column is a one-channel readout for a line-scan image sensor on SKY130, with 1.8 V devices only. It takes
-the pixel node to a differential output through correlated double sampling with a programmable gain of 1, 2, 4
-or 8. It carries to SKY130 the 3.3 V readout of the paper on a linear CMOS photosensor with 3 um pixels for
-push-broom satellite imaging (0.25 um CMOS, Elsevier, 2003), sections 2.2 to 2.5.
+carmine-column is a line-scan image sensor readout on SKY130, with 1.8 V devices only: a channel that takes the
+pixel node to a differential output through correlated double sampling with a programmable gain of 1, 2, 4 or 8,
+and a column readout that holds each channel's result and reads 64 channels through one output driver at
+10 MS/s. The channel carries to SKY130 the 3.3 V readout of the paper on a linear CMOS photosensor with 3 um pixels
+for push-broom satellite imaging (0.25 um CMOS, Elsevier, 2003), sections 2.2 to 2.5. The readout is a first cut,
+met at typical.
 
 ```
  ibias ──► bias ──► nbias, pbias, ncas, pcas, vcmfb (to every amplifier)
@@ -14,16 +16,27 @@ push-broom satellite imaging (0.25 um CMOS, Elsevier, 2003), sections 2.2 to 2.5
  I_ph, C_pd ────────────┘            Cs ──rd_s───┘   pre (vrst)   └─rd──► plus bank ───► inn ┐
                                                              vcm ──rd──► minus bank ──► inp ┴─ OTA ──► outp, outn
                                                                               SC CMFB on vcm, vcmfb ┘
+
+ channel k  outp ──hold──► A ┤Ch├ B ◄──hold_e── vref       (column_hold, one per channel,
+            outn ──hold──► A ┤Ch├ B ◄──hold_e── vref        A clamped to vocm while Ch waits)
+                           │          │
+                  sel_k and ro_sel  sel_k and ro_sel
+                           │          │
+ 64 columns ───── padp, padn        bus_ip, bus_in ──► output_driver ──► padp, padn ── 15 pF ── 50 Ohm ── 15 pF
+                  (plate A)         (plate B)          (ro_rst ties the inputs to vref and joins the outputs)
 ```
 
 The pixel follower F1 writes each level onto Cb, the transfer follower F2 copies it to Cr (reset) or Cs (signal)
 and later reads it into the input bank of a fully differential switched-capacitor stage. During ph1 the stage
 stores the OTA offset across its input and feedback capacitors and puts the feedback capacitors' output plates on
-refp and refn, so a dark pixel reads refp - refn = -0.6 V and light moves the output toward +0.6 V. A SystemVerilog
-sequencer (`rtl/carmine_sequencer.sv`) makes the phases on a 20 MHz clock, 400 clocks a line. Its reset acts at
-once and is released on the clock, so every phase stays low while the supply comes up. A gain code belongs
-to the line whose rst follows it. The sequencer captures it as that rst starts and applies it in the next line's
-ph1, where that line is converted.
+refp and refn, so a dark pixel reads refp - refn = -0.6 V and light moves the output toward +0.6 V. The column hold
+tracks the stage outputs from 4.15 to 13.85 us of the line and keeps the result on a 1 pF pair. From 13.90 us the
+scan reads the 64 holds, 100 ns each: the output driver is reset for one clock, then the selected pair is placed
+around it for three, and the pads settle to the held difference. A SystemVerilog sequencer
+(`rtl/carmine_sequencer.sv`) makes the phases and the scan on a 40 MHz clock, 800 clocks a line. Its reset acts at
+once and is released on the clock, so every phase stays low while the supply comes up. A gain code belongs to the
+line whose rst follows it. The sequencer captures it as that rst starts and applies it in the next line's ph1,
+where that line is converted.
 
 ## Results
 
@@ -104,9 +117,11 @@ PASS is signed off. `signoff run signoff/carmine.toml` judges the channel's benc
 `signoff/carmine.limits.toml` at every corner and mismatch sample, with the drawn core simulated from its
 extraction and the followers, sampling capacitors, reset device and bias from their schematics. It also runs the
 model bench against the transistor chain, the sequencer's self-checking Icarus bench and reset test, and the
-sequencer through the stock OpenROAD flow, and plants three faults: the CMFB refresh capacitors charged to vss
-(caught by startup_cm), the transfer follower's mirror at minimum length (caught by the model's
-model_transfer_follower_gain) and ph1 and ph2 without their gap (caught by logic_failures).
+sequencer through the stock OpenROAD flow, the readout's block benches and its readout and readout_chain benches,
+and plants four faults: the CMFB refresh capacitors charged to vss (caught by startup_cm), the transfer follower's
+mirror at minimum length (caught by the model's model_transfer_follower_gain), ph1 and ph2 without their gap
+(caught by logic_failures) and a column hold whose select gate takes sel without ro_sel (caught by
+readout_settling).
 `signoff run signoff/cds_core.toml` checks the drawn core alone: DRC in KLayout and Magic, LVS against its
 schematic, its gain on the extracted layout, and the planted layout fault. While rows stand in `signoff/pending`
 a run ends in SIGNOFF OPEN. `signoff run signoff/carmine.toml --release` applies the release bars, under which
@@ -139,10 +154,10 @@ utilities and runs `make check`.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells (pixel_follower, transfer_follower, tgate, tgate_min, tgate_hold, phase_driver, cds_ota, cds_cmfb, cds_bank, bias), the drawn core's schematic `cds_core`, the symbols it places, and an rc file that adds this folder to the kit's |
+| `xschem/` | leaf cells (pixel_follower, transfer_follower, tgate, tgate_min, tgate_hold, phase_driver, cds_ota, cds_cmfb, cds_bank, bias), the readout's cells (column_hold, output_driver), the drawn core's schematic `cds_core`, the symbols it places, and an rc file that adds this folder to the kit's |
 | `layout/` | `cds_core.tcl`, the Magic script that draws the CDS-gain core, and `render.py`, which draws doc/cds_core_layout.png from its GDS |
-| `spice/` | `carmine_channel`, the channel above the cells |
-| `rtl/` | phase sequencer |
+| `spice/` | `carmine_channel`, the channel above the cells, and `carmine_readout`, 64 column holds on their buses with the output driver, written by `carmine/readout_netlist.py` |
+| `rtl/` | phase sequencer and column scan |
 | `flow/` | the sequencer's configuration, constraints and hooks for the stock OpenROAD flow on sky130hd |
 | `benches/` | ngspice decks; the noise, model, sequencer and flow command benches; the psrr fit; `common/` holds levels, phases and loads, `records/` the decks of the model's records |
 | `carmine/` | the model (`model.py`), its records, the datasheet table and curves, and the measurement code: figure parsing, ngspice runs, sine fit, noise integration, the frames plot, the crossings table |
@@ -152,8 +167,8 @@ utilities and runs `make check`.
 
 ## Ports and timing
 
-The ports of `carmine_channel` and of the sequencer, the line timing, the gain settings and the power-up
-condition are in the [datasheet](doc/datasheet.md).
+The ports of `carmine_channel`, `carmine_readout` and the sequencer, the line timing with the column scan, the
+gain settings and the power-up condition are in the [datasheet](doc/datasheet.md).
 
 ## Run time
 

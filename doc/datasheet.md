@@ -20,33 +20,59 @@ runs while line n+1 integrates, so the only dead time is the pixel reset.
 | vcm | input | 0.85 V, output common mode and minus-bank reference |
 | rst, samp, pre, rd_b, wr_r, wr_s, rd_r, rd_s, rd, ph1e, ph1, ph2 | input | full-swing phases from the sequencer |
 | gain0 to gain3 | input | unit groups of 1, 1, 2 and 4 Cu on the plus bank line (thermometer) |
-| outp, outn | output | 1.2 V differential full scale around vcm, into a 2 pF mux line behind a transmission gate |
+| outp, outn | output | 1.2 V differential full scale around vcm, into the column hold of the readout |
 
-The sequencer `carmine_sequencer` has a 20 MHz clock `clk`, an active-low reset `rst_n` that is asserted
+The sequencer `carmine_sequencer` has a 40 MHz clock `clk`, an active-low reset `rst_n` that is asserted
 asynchronously and released through a two-flop synchroniser, a two-bit `gain_code` (0 to 3 for gains 1, 2, 4 and
-8), the twelve phases, `gain[3:0]` and a `line_start` strobe.
+8), the twelve phases, `gain[3:0]`, a `line_start` strobe, and the readout's controls below.
+
+| Port | Width | Use |
+|---|---|---|
+| hold | 1 | plate-A switches of every column hold (high = closed) |
+| hold_e | 1 | plate-B switches to vref, open 50 ns before hold |
+| sel | 64 | one-hot column token, moved on the falling clock edge |
+| ro_read | 1 | output driver reads the selected column; low resets the driver |
+| ro_valid | 1 | ADC sample strobe, last clock of each column |
+
+The readout `carmine_readout` (spice/carmine_readout.spice) has the ports vdd, vss, ibias (10 uA into its own
+bias cell), vref (0.45 V, plate B of the hold capacitors and input common mode of the output driver), vocm
+(0.85 V, output common mode), padp and padn, then ro_read, hold and hold_e from the sequencer, the 64 channels'
+outputs (outp0, outn0 to outp63, outn63) and sel0 to sel63. It drives the pads into 15 pF at each pin, then
+50 Ohm to the ADC's 15 pF.
 
 ## Timing
 
-A line is 20 us, 400 clocks of 50 ns. Each phase is registered and high on the clocks below (tick 0 is the first
-clock of a line).
+A line is 20 us, 800 clocks of 25 ns at 40 MHz. Each output is registered and high on the clocks below (tick 0 is
+the first clock of a line). Every channel phase starts and ends on an even clock, so the channel keeps its 50 ns
+grid; the column scan uses every clock.
 
 | Phase | High on ticks | Time (us) | Action |
 |---|---|---|---|
-| rst | 0 to 19 | 0.0 to 1.0 | pixel reset to vrst |
-| samp | 22 to 39, 302 to 319 | 1.1 to 2.0, 15.1 to 16.0 | Cb takes the reset level, then the signal level; the two falling edges bound the 14 us CDS interval |
-| pre | 41, 81, 281 to 284, 322 | | xin to vrst before each read of a capacitor |
-| rd_r, rd, ph1, ph1e | 43 to 79, 43 to 78, 43 to 78, 43 to 77 | 2.15 to 4.0 | F2 reads Cr of the previous line into the bank, OTA offset storage, new gain groups from tick 44 |
-| ph2 | 81 to 41 of the next line | 4.05 to 2.1 | loop closed on the held reset charge |
-| rd_s, rd | 83 to 279, 83 to 278 | 4.15 to 14.0 | F2 reads Cs; the output settles within 4 us and is valid until rd opens at 13.95 us |
-| rd_b, wr_r | 286 to 299, 286 to 298 | 14.3 to 15.0 | F2 copies the reset level from Cb to Cr |
-| rd_b, wr_s | 324 to 339, 324 to 338 | 16.2 to 17.0 | F2 copies the signal level from Cb to Cs |
+| rst | 0 to 39 | 0.0 to 1.0 | pixel reset to vrst |
+| samp | 44 to 77, 604 to 637 | 1.1 to 1.95, 15.1 to 15.95 | Cb takes the reset level, then the signal level; the two falling edges bound the 14 us CDS interval, each inside a read of the column scan |
+| pre | 82 and 83, 162 and 163, 562 to 569, 644 and 645 | | xin to vrst before each read of a capacitor |
+| rd_r, rd, ph1, ph1e | 86 to 159, 86 to 157, 86 to 157, 86 to 155 | 2.15 to 4.0 | F2 reads Cr of the previous line into the bank, OTA offset storage, new gain groups from tick 88 |
+| ph2 | 162 to 83 of the next line | 4.05 to 2.1 | loop closed on the held reset charge |
+| rd_s, rd | 166 to 559, 166 to 557 | 4.15 to 14.0 | F2 reads Cs; the output settles within 4 us and is valid until rd opens at 13.95 us |
+| hold, hold_e | 166 to 553, 166 to 551 | 4.15 to 13.85, 13.80 | the column holds track the stage outputs; plate B's switch opens first |
+| rd_b, wr_r | 572 to 599, 572 to 597 | 14.3 to 15.0 | F2 copies the reset level from Cb to Cr |
+| rd_b, wr_s | 648 to 679, 648 to 677 | 16.2 to 17.0 | F2 copies the signal level from Cb to Cs |
 
-pre lasts four clocks before the reset copy because F2 arrives there from the previous line's signal, which an
-over-range line leaves below 0.7 V, and must settle before xin floats. Every write switch opens one clock before its read switch.
+pre lasts 200 ns before the reset copy because F2 arrives there from the previous line's signal, which an
+over-range line leaves below 0.7 V, and must settle before xin floats. Every write switch opens 50 ns before its
+read switch.
 
-The phases of each pair below must never be high together, and at least one low clock must separate the fall of
-one from the rise of the other. The sequencer's self-checking testbench reads this table and checks every pair on
+The column scan reads the 64 held results of a line from 13.90 us of that line to 0.30 us of the next, 100 ns a
+column. No scan runs in the first line after reset, whose hold carries no valid result.
+
+| Output | High for column k | Time (us) | Action |
+|---|---|---|---|
+| ro_read | ticks 557 + 4k to 559 + 4k | 13.925 + 0.1k to 14.0 + 0.1k | low for the first clock of each column, which resets the output driver |
+| ro_valid | tick 559 + 4k | 13.975 + 0.1k to 14.0 + 0.1k | the ADC takes the pads at its end |
+| sel[k] | from the falling edge in tick 556 + 4k to the one in tick 560 + 4k | 13.9125 + 0.1k to 14.0125 + 0.1k | one-hot token, moved on the falling edge 12.5 ns from either edge of ro_read |
+
+The phases of each pair below must never be high together, and at least 50 ns (two clocks) must separate the fall
+of one from the rise of the other. The sequencer's self-checking testbench reads this table and checks every pair on
 every clock, so a pair added here is checked.
 
 | First phase | Second phase | Hazard of an overlap |
@@ -262,14 +288,17 @@ linearity from the followers' DC transfers. Its records, too long for CI, are in
 ## Sequencer
 
 The sequencer has a self-checking Icarus testbench (`benches/sequencer_check.sv`) around a reference model of the
-line timing written from the timing table above, not from the RTL. It compares every output on every clock over
-22 lines, takes the pairs of phases that must not overlap from the table above and checks their one-clock gaps,
-changes the gain code for single lines in both directions, resets the sequencer at tick 0, inside ph1 and in
-mid-line with a changed code, and checks its d_cosim wrapper, which also makes the channel benches' 20 MHz
-clock, against the named ports. A reset test (`benches/sequencer_reset.sv`) fails on any unknown output or on a
-phase that is not low in reset, with the clock stopped or running. The stock OpenROAD flow for sky130hd (`flow/`) places and routes it on a
-90 x 90 um die and times it with a 5% derate at the ss (1.60 V) and ff (1.95 V) libraries at -40 C, where the flow
-repairs it, and at their hot libraries after routing. KLayout DRC runs with its front-end rules.
+line timing and the column scan written from the timing tables above, not from the RTL. It compares every output a
+quarter clock after both clock edges, so an output that moves on the wrong edge fails, takes the pairs of phases
+that must not overlap from the table above and checks their 50 ns gaps, checks that every samp, wr_r and wr_s edge
+inside a scan falls inside a read, changes the gain code for single lines in both directions, resets the sequencer
+at tick 0, inside ph1, in mid-line with a changed code and inside a scan, and checks its d_cosim wrapper, which
+also makes the channel benches' 40 MHz clock, against the named ports. A reset test (`benches/sequencer_reset.sv`)
+fails on any unknown output or on an output that is not at its reset level, with the clock stopped or running and
+once with the clock stopped inside a read. The stock OpenROAD flow for sky130hd (`flow/`) places and routes it on
+a 130 x 130 um die at 25 ns, with the token's half-cycle paths from the falling edge constrained, and times it
+with a 5% derate at the ss (1.60 V) and ff (1.95 V) libraries at -40 C, where the flow repairs it, and at their hot
+libraries after routing. KLayout DRC runs with its front-end rules.
 
 <!-- sequencer: generated by carmine/datasheet_runs.py -->
 From the `sequencer` and `flow` benches in the .ci/run on a clean clone of commit 557b0b3.

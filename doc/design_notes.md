@@ -323,6 +323,46 @@ gain rows, which are now met at every corner and crossing):
   set 10 and clock-tree synthesis clusters at most 10 sinks; before the flow repaired to it, the routed design had
   five nets over that limit, one of them driving 29 pins.
 
+- **Clock root over the fanout limit at 40 MHz.** With the 64-bit token the clock root drove 16 buffers against the
+  limit of 10 on the first flow run at 25 ns. `CTS_BUF_DISTANCE = 40` spreads the tree; the die grew from 90 x 90
+  to 130 x 130 um.
+- **Icarus ports wider than 32 bits.** d_cosim with Icarus passes each Verilog port as one 32-bit word, so with one
+  85-bit output port rst never came out in a 3 us run. The wrapper gives the outputs in three ports of at most 32
+  bits, which the d_cosim instance still lists as one vector.
+
+## Readout
+
+- **Held levels set by .ic read 0.6% high.** The first readout bench set each pair's plate B by .ic with plate A
+  on vocm, as if Ch alone held the charge, and read a gain of 1.0062 at tt. Plate B also carries about 6 fF of
+  switch junctions and wire, and a real hold leaves plate B at vref less the clamp's step divided between Ch and
+  that capacitance; the .ic state held 0.6% more charge than a hold would. The bench now lets every hold track
+  ideal stage outputs from the operating point and opens hold_e and hold before the scan, and reads 0.599 V for a
+  0.6 V pair in a four-column copy at tt.
+- **Readout supply on a node of its own.** With 64 columns every column read about 20 mV, the logic of the holds and
+  of the driver sat at 0.75 V, and the vdd source delivered only the 10 uA of ibias. The readout's .subckt line
+  ended in `... ibias vdd vss` after 194 other ports, and ngspice, which holds a parameter named vdd for the
+  corner, bound that port to a node called `{vdd}`; with 16 columns the same netlist ran correctly. The supplies
+  and references now come first on the line. The first 64-column runs took 8 to 14 minutes for 2 us, because the
+  logic sat between its states.
+- **Stage output kicked as the hold opens.** With the column hold as the stage's load, settling_g8 read -0.52 mV
+  at tt against its 0.2 mV limit, where it had read 0.0016 mV into the 2 pF mux line. The output had settled to
+  0.1 uV of its value at 13.75 us; the hold's own switch kicks it by 0.5 mV as it opens at 13.85 us, and the bench
+  took its final value at 13.90 us. hold_e has frozen the held charge at 13.80 us, so the bench now takes the
+  final value at 13.79 us, where the readout takes it. offset, gain_chain, linearity, line and frames still read
+  the output at 13.9 or 13.94 us, after the kick (about 0.06 mV at the pixel at gain 8).
+- **Reset-phase margin with the hold open.** The column hold is open in the reset phase, so the OTA's reset loop sees
+  less load than behind the 2 pF mux line: pm_reset fell from 78.2 to 61.2 degrees at slow (limit 60).
+- **Clamp of plate A too weak at slow.** A single nfet clamp had too little gate drive at vocm = 0.85 V at slow,
+  and plate A had not settled when the droop was taken. The clamp is an lvt transmission gate.
+- **Read-loop margin at slow.** The driver's output stage is biased from replica stacks that do not track its
+  devices: the standing current is 0.39 mA a side at slow against 0.79 mA at tt and 1.09 mA at fast, and the read
+  loop has 52.4 degrees at a feedback factor of 0.6 at slow. An earlier sizing met slow (61.0 degrees) but lost its
+  PMOS cascode's headroom at fast. Open: a replica that tracks the output devices.
+- **Driver gain at fast.** The PMOS cascode of the first stage sat 0.31 V below vdd at fast. Output PMOS at
+  L = 0.5 um and a wider cascode took A0 from 47 to 59.7 dB at fast (56.9 dB at 1.62 V), still short of 60 dB. Open.
+- **Driver transient under the default integration.** The driver bench took about 550 s at tt and over 16 minutes
+  at fast with trapezoidal integration, and about 20 s with `method=gear`, which the two driver benches use.
+
 ## Tools
 
 - **d_cosim vector order.** ngspice lists a d_cosim vector most significant bit first, so the sequencer's inputs
