@@ -426,6 +426,12 @@ gain rows, which are now met at every corner and crossing):
   records. The records are now doc/attempts/ and `line` has 30 minutes. The release run on a clean clone of
   557b0b3, where a `line` run takes under two minutes, ended in SIGNOFF OPEN with exit 0 and only that row open.
 
+- **lvt PMOS below 0.35 um.** pfet_01v8_lvt has no model below L = 0.35 um, so the lvt PMOS of the readout's
+  switches and output stage are 0.35 um or longer.
+- **Readout schematics placed by scripts.** The first cut's column_hold and output_driver schematics were written
+  out by placement scripts outside the project (the driver's xschem netlist was compared with the script's device
+  list, device for device), and are edited as xschem files from now on. Like the older cells they join many pins by labels; redrawing them with wires is open.
+
 ## Open observations
 
 - **Held output after rd opens.** `frames` prints the differential output 0.15 us after rd opens against its value
