@@ -50,7 +50,10 @@ areas and estimated wire loads. signoff's own table calls a row "schematic" when
 "model" marks figures of the Python model, whose block runs are made in the same bench at the same corner. The
 same rows at five more crossings of the specification's ranges are in [doc/crossings.md](doc/crossings.md), made
 by `make crossings` on commit e3847d7, before the channel's load became the column hold and the sequencer moved to
-40 MHz; it has not been rerun since.
+40 MHz; it has not been rerun since. The `.ci/run` of 5459f4d ended in SIGNOFF FAIL for one reason: the
+ph1_ph2_gap fault's patch no longer applied to the 40 MHz sequencer. The patch is regenerated for it in the next
+commit, where the sequencer bench counts 320 failures on a patched copy; every other row and the other three
+faults are as below.
 
 | Row | Figure | Limit | Corner | Bench | From | Status |
 |---|---|---|---|---|---|---|
@@ -192,7 +195,7 @@ gain settings and the power-up condition are in the [datasheet](doc/datasheet.md
 
 Seconds of each bench in the `.ci/run` on a clean clone of commit 5459f4d, from each run's files (deck or
 command written to log closed) and summed over its runs, one ngspice thread a run, up to eight at once on an
-otherwise idle 8-core machine. The two configurations run side by side. The whole `.ci/run` took 35.5 minutes of
+otherwise idle 8-core machine. The two configurations run side by side. The whole `.ci/run` took 36.2 minutes of
 wall time (the channel's benches 26.5 minutes, its four planted faults 8.5 minutes after them), and the benches
 167 CPU-minutes together, so the 30-minute aim is missed. The readout benches started last, although the
 configuration lists them first: the two readout benches alone take 24 CPU-minutes, and every channel bench now
