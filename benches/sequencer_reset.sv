@@ -51,6 +51,17 @@ module sequencer_reset;
   endtask
 
   // rst_n asserted with the clock stopped, held, then the clock restarted in reset
+  // Releases reset, runs the given clocks with every output known, then stops the clock low.
+  task automatic run_and_stop(input int clocks);
+    rst_n = 1'b1;
+    repeat (clocks) begin
+      @(negedge clk);
+      check_known();
+    end
+    clock_enabled = 1'b0;
+    #(2 * TICK_NS);
+  endtask
+
   task automatic reset_stopped(input string when);
     rst_n = 1'b0;
     #1 check_reset_levels(when);
@@ -70,18 +81,12 @@ module sequencer_reset;
     clock_enabled = 1'b0;
     #POWER_UP_NS reset_stopped("before the first clock edge");
 
-    rst_n = 1'b1;
     gain_code = 2'd1;
-    repeat (STOP_CLOCKS) begin
-      @(negedge clk);
-      check_known();
-    end
+    run_and_stop(STOP_CLOCKS);
 
     // ASSERTION WITH THE CLOCK STOPPED
     // The clock stops low inside ph1 with gain 2 applied, so a reset that waits for an
     // edge leaves phases high and the groups at gain 2.
-    clock_enabled = 1'b0;
-    #(2 * TICK_NS);
     if (!(ph1 && gain == 4'b0011)) begin
       failures++;
       report($sformatf("ph1 %b and gain %b where the clock stops, expected ph1 high at gain 2", ph1, gain));
@@ -91,13 +96,7 @@ module sequencer_reset;
     // ASSERTION WITH THE CLOCK STOPPED IN A SCAN
     // The token registers take the falling edge, apart from the others. The clock
     // stops low in a read of column 5, with the token and ro_read high.
-    rst_n = 1'b1;
-    repeat (SCAN_STOP_CLOCKS) begin
-      @(negedge clk);
-      check_known();
-    end
-    clock_enabled = 1'b0;
-    #(2 * TICK_NS);
+    run_and_stop(SCAN_STOP_CLOCKS);
     if (!(ro_read && sel == 64'd1 << 5)) begin
       failures++;
       report($sformatf("ro_read %b and sel %h where the clock stops, expected a read of column 5", ro_read, sel));
