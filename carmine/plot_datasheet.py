@@ -12,8 +12,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 from carmine.figures import read_figures  # noqa: E402
 
 GAINS = (1, 1, 2, 2, 4, 4, 8, 8)  # gain of each converted line in gain_chain
-SETTLE_START = 44.15e-6  # rd_s closes in the settling bench
-SETTLE_AT = 48.15e-6  # 4 us later
+SETTLE_START = 64.15e-6  # rd_s closes in the settling bench
+SETTLE_AT = 68.15e-6  # 4 us later
+SETTLE_FINAL = 73.79e-6  # just before hold_e opens and the column hold freezes its charge
 EVENTS = ("f1_cb_reset", "f2_cr", "f1_cb_signal", "f2_cs", "ph1_bank", "ph2_output")
 EVENT_LABELS = ("F1 onto Cb,\nreset", "F2 onto Cr", "F1 onto Cb,\nsignal", "F2 onto Cs", "end of ph1", "ph2 output")
 
@@ -65,10 +66,10 @@ def settling(table):
     if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 100:
         raise ValueError(f"{table}: expected two columns of time and output")
     time, output = data[:, 0], data[:, 1]
-    if time[-1] < SETTLE_AT + 1e-6:
-        raise ValueError(f"{table}: the run ends at {time[-1] * 1e6:.2f} us, before the settling window")
-    window = time >= SETTLE_START - 0.2e-6
-    return time[window], output[window], output[-1]
+    if time[-1] < SETTLE_FINAL:
+        raise ValueError(f"{table}: the run ends at {time[-1] * 1e6:.2f} us, before the hold freezes the output")
+    window = (time >= SETTLE_START - 0.2e-6) & (time <= SETTLE_FINAL)
+    return time[window], output[window], np.interp(SETTLE_FINAL, time, output)
 
 
 def plot_settling(table, picture):
