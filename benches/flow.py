@@ -23,8 +23,9 @@ RCX_RULES = "sky130A/libs.tech/openlane/rules.openrcx.sky130A.{}.calibre"
 # Design rule checks of the timing views, counted over all four
 ELECTRICAL = ("max_slew", "max_capacitance", "max_fanout")
 
-# A stage that runs this long has hung: the flow itself takes a few minutes.
-HANG_SECONDS = 600
+# A stage that runs this long has hung. The longest is KLayout's DRC with the front-end rules on one thread,
+# which took 833 s on an idle machine.
+HANG_SECONDS = 2400
 
 # KLAYOUT DECK EDITS
 DECK_THREADS = re.compile(r"^threads\(\d+\)$", re.MULTILINE)
