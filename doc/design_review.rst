@@ -20,7 +20,8 @@ run that covers it. Bench names are those of ``signoff/carmine.toml``.
        across the middle of the 0.55 to 1.25 V range, so samp and wr cannot
        charge 1 pF and a 100 kOhm ph1 short puts a pole inside the reset loop.
      - breaks the function at slow
-     - All switches are nfet_01v8_lvt and pfet_01v8_lvt gates sized at slow.
+     - All switches are nfet_01v8_lvt and pfet_01v8_lvt gates sized at slow,
+       except the pfets of the read switches on xin (R42).
        Hold switches are longer (``tgate_hold``).
      - ``tgate`` resistance rows at slow, ``hold`` droop row at fast,
        pm_reset at slow
@@ -471,3 +472,9 @@ sequencer) was reviewed before it was built.
        sequencer bench checks that every samp, wr_r and wr_s edge inside a
        scan falls inside a read.
      - logic_failures; offset_g8_scan not yet built (pending)
+   * - R42
+     - Hot, Cs drooped about 11 uV/us while F2 read it, so a settled
+       full-scale gain-8 output moved 0.37 mV.
+     - breaks settling_g8 hot
+     - Standard-Vt pfets in ``tgate_min`` balance its nfet's junction leakage.
+     - settling_g8 rows, Cs read in the channel

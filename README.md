@@ -40,7 +40,7 @@ where that line is converted.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 5459f4d (`signoff run` on both
+Every figure below is from one run of `.ci/run` on a clean clone of commit 76d0a03 (`signoff run` on both
 configurations), worst over the tt, slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 105 C) corners unless the row
 names a corner or a crossing. The [datasheet](doc/datasheet.md) gives every row with its minimum, typical and
 maximum, generated from the same run. The CDS-gain core (OTA, CMFB, both banks with Cf, the stage switches and
@@ -50,44 +50,44 @@ areas and estimated wire loads. signoff's own table calls a row "schematic" when
 "model" marks figures of the Python model, whose block runs are made in the same bench at the same corner. The
 same rows at five more crossings of the specification's ranges are in [doc/crossings.md](doc/crossings.md), made
 by `make crossings` on commit e3847d7, before the channel's load became the column hold and the sequencer moved to
-40 MHz; it has not been rerun since. The `.ci/run` of 5459f4d ended in SIGNOFF FAIL for one reason: the
-ph1_ph2_gap fault's patch no longer applied to the 40 MHz sequencer. The patch is regenerated for it in the next
-commit, where the sequencer bench counts 320 failures on a patched copy; every other row and the other three
-faults are as below.
+40 MHz, and before the read switches on xin took standard-Vt pfets; it has not been rerun since. That `.ci/run` ended in SIGNOFF OPEN for the channel, whose only open
+rows are the pending ones below, and SIGNOFF PASS for the drawn core; the sequencer bench caught all four planted
+faults.
 
 | Row | Figure | Limit | Corner | Bench | From | Status |
 |---|---|---|---|---|---|---|
-| channel_typical, line error at gain 8 (5 lines) | +0.07 to +0.45% | within 3% | tt | frames | extracted core | met |
-| channel_gain_change, the gain-1 line between gain-8 lines | -0.58% | within 3% | tt | frames | extracted core | met |
-| channel_corners, full scale and 10 mV lines | +0.97% | within 3% | fast | line | extracted core | met |
-| channel_fast_low_supply (ff, 1.62 V, 105 C) | -0.89% | within 3% | fast, 1.62 V | line | extracted core | met |
-| line_after_overrange, 35 mV line after a 0.5 V line | +0.99% | within 2% | fast | line | extracted core | met |
-| line_after_overrange at ff, 1.62 V, 105 C and ss, 1.62 V, 105 C | -0.65%, +0.13% | within 2% | crossings | line | extracted core | met |
-| noise_g8 (.noise estimate plus kT/C) | 256.1 uV rms | 300 | fast | noise | extracted core | met |
-| noise_g8_fast_low_supply | 288.6 uV rms | 300 | fast, 1.62 V | noise | extracted core | met |
-| offset_g8, mean and 3 sigma, 24 samples | 1.71 mV | 2 mV | fast | offset | extracted core | met |
+| channel_typical, line error at gain 8 (5 lines) | +0.39 to +0.73% | within 3% | tt | frames | extracted core | met |
+| channel_gain_change, the gain-1 line between gain-8 lines | -0.31% | within 3% | tt | frames | extracted core | met |
+| channel_corners, full scale and 10 mV lines | +1.33% | within 3% | fast | line | extracted core | met |
+| channel_fast_low_supply (ff, 1.62 V, 105 C) | -0.47% | within 3% | fast, 1.62 V | line | extracted core | met |
+| line_after_overrange, 35 mV line after a 0.5 V line | +1.35% | within 2% | fast | line | extracted core | met |
+| line_after_overrange at ff, 1.62 V, 105 C and ss, 1.62 V, 105 C | -0.28%, +0.41% | within 2% | crossings | line | extracted core | met |
+| noise_g8 (.noise estimate plus kT/C) | 254.1 uV rms | 300 | fast | noise | extracted core | met |
+| noise_g8_fast_low_supply | 280.0 uV rms | 300 | fast, 1.62 V | noise | extracted core | met |
+| offset_g8, mean and 3 sigma, 24 samples | 1.67 mV | 2 mV | fast | offset | extracted core | met |
 | gain_cds_g1 to g8, against the capacitor ratio | -0.26% | within 1% | slow | gain_cds | extracted core | met |
-| gain_chain_g1 to g8, pixel to output | +1.16% | within 3% | tt | gain_chain | extracted core | met |
+| gain_chain_g1 to g8, pixel to output | +1.46% | within 3% | tt | gain_chain | extracted core | met |
 | gain_ratio_sigma, gain 8 over gain 1, 24 samples | 0.033% | 0.3% | slow | gain_ratio | extracted core | met |
-| settling_g8, 4 us after rd_s closes | 0.0005 mV | 0.2 mV | fast | settling | extracted core | met |
-| nonlinearity_g1 | 0.046% FS | 0.5% FS | tt | linearity | extracted core | met |
+| settling_g8, full-scale line 4 us after rd_s closes, Cs read through rd_s and F2 | -0.053 mV | 0.2 mV | slow | settling | extracted core | met |
+| settling_g8 at ff, 1.62 V, 105 C, ss, 1.62 V, 105 C and tt, 1.62 V, 105 C | -0.025, -0.098, -0.104 mV | 0.2 mV | crossings | settling | extracted core | met |
+| nonlinearity_g1 | 0.036% FS | 0.5% FS | slow | linearity | extracted core | met |
 | power | 219.9 uW | 400 uW | tt | power | extracted core | met |
 | pm_pixel to pm_common_mode | 61.2 deg (pm_reset) | 60 deg (45 for CM) | slow | stability | extracted core | met |
-| startup_cm | -16.6 mV | 50 mV | fast | startup | extracted core | met |
+| startup_cm | -16.5 mV | 50 mV | fast | startup | extracted core | met |
 | startup_cm_slow_hot | -63.9 mV | 50 mV | slow, 105 C | startup | extracted core | unmet, out of reach |
 | startup_held_cm, sequencer held in reset until the supply is up | -15.5 mV | 50 mV | slow, 105 C | startup_held | extracted core | met |
-| startup_held followers | -8.8 mV (transfer) | 20 mV | slow | startup_held | extracted core | met |
-| pixel_swing_g1, top step of linearity | 408.2 to 411.4 mV | 400 to 420 mV | every corner | linearity | schematic | met |
+| startup_held followers | -8.7 mV (transfer) | 20 mV | slow | startup_held | extracted core | met |
+| pixel_swing_g1, top step of linearity | 408.2 to 411.3 mV | 400 to 420 mV | every corner | linearity | schematic | met |
 | pixel_full_scale_g8 (line and frames) | 153.7 to 153.8 mV | 150 to 157.5 mV | every corner | line, frames | schematic | met |
 | pixel_steps_gain_chain, eight steps against their names | +2.3 to +3.7% | 0 to +5% | every corner | gain_chain | schematic | met |
-| model_agreement, model less transistors at gain 8 | +0.016, -0.019, -0.011 pp | within 0.2 pp | tt, slow, fast | model | model | met |
+| model_agreement, model less transistors at gain 8 | -0.014, -0.052, -0.060 pp | within 0.2 pp | tt, slow, fast | model | model | met |
 | model_stage_g8, model's stage gain against the gain_cds run | +0.044% | within 0.2% | slow | model | model | met |
 | logic_failures, logic_unknowns | 0, 0 | 0 | | sequencer | RTL | met |
 | flow_violations (routing, DRC, antenna, slew, capacitance, fanout) | 0 | 0 | | flow | RTL | met |
 | flow_setup_slack (max RC), flow_hold_slack (min RC), 5% derate | 7.707, 0.121 ns | 0 ns | | flow | RTL | met |
-| noise_g8_stretch | 256.1 uV rms | 200 | fast | noise | extracted core | missed (stretch) |
+| noise_g8_stretch | 254.1 uV rms | 200 | fast | noise | extracted core | missed (stretch) |
 | psrr_stretch, at 100 kHz | 50.5 dB | 50 dB | fast | psrr | extracted core | met (stretch) |
-| channel_readout_typical, lit less dark column at the pads against 8 times the pixel step | +0.22% | within 3% | tt | readout_chain | extracted core | met, first cut, typical |
+| channel_readout_typical, lit less dark column at the pads against 8 times the pixel step | +0.48% | within 3% | tt | readout_chain | extracted core | met, first cut, typical |
 | readout_settling, full scale after an opposite against an equal neighbour, sel 0.7 ns early and late | 0.0025 mV | 0.3 mV | slow | readout | schematic | met |
 | readout_gain, readout_offset, readout_nonlinearity | -0.25%, -0.0018 mV, 0.0008% FS | 0.5%, 5 mV, 0.05% FS | fast, slow, tt | readout | schematic | met |
 | hold_droop_readout over 10.3 us, at fast and ff, 1.62 V, 105 C | -0.031 mV | 0.3 mV | fast | column_hold | schematic | met |
@@ -97,8 +97,8 @@ faults are as below.
 | readout_a0 over vocm +- 0.3 V | 59.7 dB | 60 dB | fast | readout_driver | schematic | unmet, pending (first cut) |
 | readout_supply, readout_gap | 2.82 mA, 1.56 ns | 3.5 mA, 1 ns | fast | readout_driver | schematic | met |
 
-Readout noise at the lower gains, printed by the noise bench without a row, is 651.5, 372.4 and 258.7 uV rms at
-gains 1, 2 and 4 at tt (798.9, 447.3 and 300.6 uV rms at fast). startup_cm_slow_hot
+Readout noise at the lower gains, printed by the noise bench without a row, is 709.2, 395.3 and 263.8 uV rms at
+gains 1, 2 and 4 at tt (870.2, 478.4 and 311.1 uV rms at fast). startup_cm_slow_hot
 stays unmet and out of reach after three recorded attempts, which the row carries as out_of_reach. Its bench runs
 the line phases through the supply ramp, so line 1's pixel is reset at 0.6 V and its conversion clips, and at
 1.62 V a clipped output pair sits 64 mV below vcm, where no CMFB can move it. doc/design_notes.md gives the
@@ -112,6 +112,13 @@ its read-loop margin at slow and its gain at fast (pending with their causes). r
 readout_channel_offset, startup_readout_cm, channel_readout and offset_g8_scan are not built yet and stand in
 `signoff/pending`. With the column hold as its load the channel keeps every locked row; the settling row now takes
 its final value where the hold freezes its charge (doc/design_notes.md, Readout).
+
+The settling bench runs the whole channel at gain 8, so the stage is fed from Cs through rd_s and F2 for the whole
+of ph2, as in use, and Cs droops by whatever leaks from the switches on xin and Cs. It also prints the drift of the
+dark line's output over the same interval, without a row, because the specification's settling row is for a
+full-scale step: -0.29 mV at worst (ff, 1.62 V, 105 C). Most of it is the 1 pS that ngspice puts across every
+junction (gmin), which the benches keep; with gmin at 1e-15 the same run reads -0.11 mV (doc/design_notes.md,
+Switches).
 
 Every bench that names a pixel level sets its photocurrent from C_pd measured in its own first line and prints
 the steps that it reached, each held within 0 to +5% of its name by a pixel row. The pixel node is about 20.7 fF
@@ -193,32 +200,33 @@ gain settings and the power-up condition are in the [datasheet](doc/datasheet.md
 
 ## Run time
 
-Seconds of each bench in the `.ci/run` on a clean clone of commit 5459f4d, from each run's files (deck or
+Seconds of each bench in the `.ci/run` on a clean clone of commit 76d0a03, from each run's files (deck or
 command written to log closed) and summed over its runs, one ngspice thread a run, up to eight at once on an
-otherwise idle 8-core machine. The two configurations run side by side. The whole `.ci/run` took 36.2 minutes of
-wall time (the channel's benches 26.5 minutes, its four planted faults 8.5 minutes after them), and the benches
-167 CPU-minutes together, so the 30-minute aim is missed. The readout benches started last, although the
-configuration lists them first: the two readout benches alone take 24 CPU-minutes, and every channel bench now
-carries a column hold as its load. The same `.ci/run` without the readout (commit 557b0b3) took 12.8 minutes. The
-benches that run the sequencer in d_cosim take its clock from inside the wrapper, not from an analog clock source,
-whose breakpoints made them several times slower (doc/design_notes.md, Tools).
+otherwise idle 8-core machine. The two configurations run side by side. The whole `.ci/run` took 38.9 minutes of
+wall time (the channel's benches 25.6 minutes, its four planted faults 12.2 minutes after them), and the benches
+147 CPU-minutes together, so the 30-minute aim is missed. The two readout benches alone take 32 CPU-minutes, and
+every channel bench carries a column hold as its load. The `flow` bench's KLayout DRC stage, with the front-end
+rules on one thread, took 423 of its 565 s. The benches that run the sequencer in d_cosim take its clock from
+inside the wrapper, not from an analog clock source, whose breakpoints made them several times slower
+(doc/design_notes.md, Tools).
 
 | Bench | Runs | Seconds a run | Seconds |
 |---|---|---|---|
-| gain_ratio (24 samples at 3 corners) | 72 | 29 | 2109 |
-| offset (24 samples at 3 corners) | 72 | 27 | 1971 |
-| line (sequencer in d_cosim, 3 corners and 2 crossing runs) | 5 | 190 | 951 |
-| readout (64 holds, 16 read, 3 corners) | 3 | 303 | 910 |
-| noise (gains 1 to 8 at tt and fast, gain 8 elsewhere) | 4 | 184 | 736 |
-| readout_chain (two channels, 64 holds and the sequencer, typical) | 1 | 554 | 554 |
-| flow (two threads) | 1 | 481 | 481 |
-| gain_chain | 4 | 101 | 402 |
-| model (block runs with the transistor chain beside them) | 3 | 105 | 316 |
-| follower | 5 | 56 | 281 |
-| frames (sequencer in d_cosim) | 1 | 281 | 281 |
-| gain_cds, linearity, startup_held, stability, psrr, settling, startup, power | 25 | 35 | 889 |
-| column_hold, readout_driver, readout_loop | 10 | 11 | 111 |
-| sequencer, ota, xin, driver, hold, tgate | 14 | under 8 | 21 |
+| gain_ratio (24 samples at 3 corners) | 72 | 20 | 1420 |
+| offset (24 samples at 3 corners) | 72 | 19 | 1347 |
+| readout (64 holds, 16 read, 3 corners) | 3 | 408 | 1224 |
+| line (sequencer in d_cosim, 3 corners and 2 crossing runs) | 5 | 150 | 749 |
+| readout_chain (two channels, 64 holds and the sequencer, typical) | 1 | 701 | 701 |
+| noise (gains 1 to 8 at tt and fast, gain 8 elsewhere) | 4 | 149 | 595 |
+| flow (two threads) | 1 | 565 | 565 |
+| model (block runs with the transistor chain beside them) | 3 | 128 | 384 |
+| follower | 5 | 69 | 347 |
+| gain_chain | 4 | 64 | 255 |
+| settling (whole channel, 3 corners and 3 crossing runs) | 6 | 34 | 201 |
+| frames (sequencer in d_cosim) | 1 | 177 | 177 |
+| linearity, startup_held, stability, gain_cds, psrr, startup, power | 21 | 35 | 724 |
+| column_hold, readout_driver, readout_loop | 10 | 12 | 117 |
+| ota, sequencer, driver, xin, hold, tgate | 14 | under 7 | 22 |
 
 The drawn core's own configuration (DRC, LVS, extraction, core_gain_g8 at three corners and the layout fault)
-runs beside the channel's, and its checks add up to under two minutes (108 s).
+runs beside the channel's, and its checks add up to about two minutes (123 s).

@@ -81,8 +81,29 @@ gain rows, which are now met at every corner and crossing):
 - **Leaky read switches on xin.** At ff, 1.62 V, 105 C the lvt pfet of `tgate_min` at L = 0.35 passes about 7 pA
   with 0.17 V across it when off, against 0.2 pA at L = 0.5 (an operating-point run of the device alone). Cb
   held its reset sample through rd_b while xin sat at the previous line's signal, so Cb lost 90 uV more after a
-  full-scale line than after a dark one. The pfet is now L = 0.5; it only ever charges xin, so its resistance
-  does not matter.
+  full-scale line than after a dark one. The pfet was made L = 0.5, and later replaced by a standard-Vt device
+  (next note).
+- **Cs drooped while F2 read it.** Hot, a settled full-scale output at gain 8 kept rising until the column hold
+  froze it, because Cs lost charge through the junctions of the switches on xin and Cs for the whole of rd_s.
+  The settling bench fed F2 from a source in place of Cs and could not see it, and `hold` stops before the read.
+  Reading Cs in the whole channel, the output 4 us after rd_s closes, less the frozen output, read -0.29 mV at
+  fast, -0.31 mV at ff, 1.62 V, 105 C, -0.34 mV at ss, 1.62 V, 105 C and -0.37 mV at tt, 1.62 V, 105 C. In
+  operating points at 1.2 V and ff, 1.62 V, 105 C, each lvt nfet drain of `tgate_min` leaked 2.8 pA to the
+  substrate and each lvt pfet drain only 0.7 pA in from its well, so the five read-switch drains on the node lost
+  10.4 pA (wr_s 0.7 pA more), about 11 uV/us on 1 pF and 8.2 times that at the output. A standard-Vt pfet drain
+  of the same size leaks 1.52 pA at 105 C against the nfet's 1.59 pA, so `tgate_min` now has one. At L = 0.5 it
+  met the settling rows, but its on-resistance at 1.2 V rose from 22 to 49 kOhm at ff, 1.62 V, 105 C and
+  noise_g8 read 316 uV there; at L = 0.15 it is 13 kOhm, noise reads 280.0 uV (288.6 uV before), and off it
+  passes 0.05 pA with 0.17 V across it. The settling bench now reads the full-scale line in the whole channel,
+  within -0.104 to +0.071 mV over the three corners and six crossings (signoff sim runs while the fix was made).
+- **Leakage that the simulator adds.** ngspice puts its gmin of 1 pS across every junction, which is 1.2 pA of
+  each nfet drain's 2.8 pA above, and 3.8 pA of the 4.9 pA that the mended node still loses at ff, 1.62 V, 105 C.
+  The devices have no such path. The benches keep the default gmin, so their droops are pessimistic. With gmin =
+  1e-15 the settling bench read +0.055 mV at ff, 1.62 V, 105 C and -0.037 mV at tt, 1.62 V, 105 C (-0.233 and
+  -0.305 mV with the lvt pfets, so the fault was the kit's junctions, not gmin). The dark line, with Cs near 1.2
+  V, drifts most: -0.29 mV at ff, 1.62 V, 105 C and -0.14 mV at slow, -0.11 and 0.00 mV with gmin = 1e-15. The
+  bench prints it as dark_drift_mv without a row, because the specification's settling row is for a full-scale
+  step.
 - **Phase driver oversized.** Its first edges were 0.14 ns, which only raised injection. It was cut to W = 1 and
   0.5 um devices, which still switch in under 0.45 ns at every corner (`driver`).
 ## Chain gain
@@ -383,8 +404,12 @@ gain rows, which are now met at every corner and crossing):
 - **Hand-run decks.** signoff's start-up file sets `ngbehavior=hsa`; a hand run without it read the OTA tail
   margin as 11 mV where signoff read 22 mV.
 - **Stock DRC deck without its front-end rules.** The flow's KLayout deck for sky130hd sets `FEOL = false` and
-  four threads. The `flow` bench runs a copy with every rule on one thread, which adds about 80 s, and the routed
-  sequencer has no DRC item with them.
+  four threads. The `flow` bench runs a copy with every rule on one thread, which added about 80 s on the 90 x 90
+  um die, and the routed sequencer has no DRC item with them.
+- **DRC stage taken as hung.** A clean-clone `.ci/run` failed the three flow rows because `flow` killed its KLayout
+  DRC stage after 600 s. The stage had not hung: alone on an idle machine it took 833 s and gave no violation. On
+  the 130 x 130 um die of the 40 MHz sequencer the front-end rules evaluate licon.12's derived gate layer twice,
+  about 300 s each on one thread. The stage limit is now 2400 s and the bench's 45 minutes.
 - **Readout noise over the limit at fast.** The first `noise` run read 335.8 uV at fast against 300 uV, with
   the end-of-ph1 event (181 uV) and the F1 samples onto Cb (142 uV each) furthest over their budgets. Three
   attempts, each run with `noise` at fast:
