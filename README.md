@@ -114,11 +114,9 @@ readout_channel_offset, startup_readout_cm, channel_readout and offset_g8_scan a
 its final value where the hold freezes its charge (doc/design_notes.md, Readout).
 
 The settling bench runs the whole channel at gain 8, so the stage is fed from Cs through rd_s and F2 for the whole
-of ph2, as in use, and Cs droops by whatever leaks from the switches on xin and Cs. It also prints the drift of the
-dark line's output over the same interval, without a row, because the specification's settling row is for a
-full-scale step: -0.29 mV at worst (ff, 1.62 V, 105 C). Most of it is the 1 pS that ngspice puts across every
-junction (gmin), which the benches keep; with gmin at 1e-15 the same run reads -0.11 mV (doc/design_notes.md,
-Switches).
+of ph2, as in use. It also prints the drift of the dark line's output over the same interval as dark_drift_mv,
+without a row, because the specification's settling row is for a full-scale step: -0.29 mV at worst (ff, 1.62 V,
+105 C), most of it from the 1 pS that ngspice puts across every junction (doc/design_notes.md, Switches).
 
 Every bench that names a pixel level sets its photocurrent from C_pd measured in its own first line and prints
 the steps that it reached, each held within 0 to +5% of its name by a pixel row. The pixel node is about 20.7 fF
