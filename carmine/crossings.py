@@ -35,6 +35,9 @@ REASONS = {
                                "highest input is the dark reset level near 1.21 V, and over 0.8 to 1.2 V the same "
                                "crossings keep 57.4 dB or more; listed, not mended",
     "follower_headroom_transfer": "as for the pixel follower",
+    "pm_reset": "the column hold is open in the reset phase, so the OTA's reset loop sees little load, and low "
+                "capacitors take away more of it; kept in signoff/pending, because a row's `at` cannot set a "
+                "corner's resistors and capacitors",
 }
 GAIN_ROWS = ("channel_corners", "gain_chain_g1", "gain_chain_g2", "gain_chain_g4", "gain_chain_g8")
 GAIN_SPREAD_PCT = 2.0

@@ -372,7 +372,10 @@ gain rows, which are now met at every corner and crossing):
   final value at 13.79 us, where the readout takes it. offset, gain_chain, linearity, line and frames still read
   the output at 13.9 or 13.94 us, after the kick (about 0.06 mV at the pixel at gain 8).
 - **Reset-phase margin with the hold open.** The column hold is open in the reset phase, so the OTA's reset loop sees
-  less load than behind the 2 pF mux line: pm_reset fell from 78.2 to 61.2 degrees at slow (limit 60).
+  less load than behind the 2 pF mux line: pm_reset fell from 78.2 to 61.2 degrees at slow (limit 60). `make
+  crossings` then read 57.1 degrees at ss, 1.62 V, -40 C with low resistors and capacitors, where the hold and the
+  bank give still less load. It is not mended, and stays in signoff/pending: a row's `at` sets only deck
+  parameters, so signoff run cannot hold that crossing as a row.
 - **Clamp of plate A too weak at slow.** A single nfet clamp had too little gate drive at vocm = 0.85 V at slow,
   and plate A had not settled when the droop was taken. The clamp is an lvt transmission gate.
 - **Read-loop margin at slow.** The driver's output stage is biased from replica stacks that do not track its
