@@ -47,12 +47,14 @@ maximum, generated from the same run. The CDS-gain core (OTA, CMFB, both banks w
 their drivers) is simulated from its extracted layout (capacitance only) in every row that passes through it,
 marked "extracted core"; the followers, sampling capacitors, reset device and bias are schematics with junction
 areas and estimated wire loads. signoff's own table calls a row "schematic" whenever any of its cells is one.
-"model" marks figures of the Python model, whose block runs are made in the same bench at the same corner. The
-same rows at five more crossings of the specification's ranges are in [doc/crossings.md](doc/crossings.md), made
-by `make crossings` on commit e3847d7, before the channel's load became the column hold and the sequencer moved to
-40 MHz, and before the read switches on xin took standard-Vt pfets; it has not been rerun since. That `.ci/run` ended in SIGNOFF OPEN for the channel, whose only open
-rows are the pending ones below, and SIGNOFF PASS for the drawn core; the sequencer bench caught all four planted
-faults.
+"model" marks figures of the Python model, whose block runs are made in the same bench at the same corner. The same
+rows at five more crossings of the specification's ranges are in [doc/crossings.md](doc/crossings.md), made by
+`make crossings` on commit 1bf61e6, whose circuits are those of 76d0a03. There pm_reset misses at ss, 1.62 V, -40 C
+with low resistors and capacitors (57.1 deg against 60), which stands in `signoff/pending`, and startup_cm misses
+at slow_hot, the row startup_cm_slow_hot below; the follower headroom rows, judged at slow with their reason, read
+52.7 to 55.3 dB at the two hot crossings at 1.62 V. The `.ci/run` of 76d0a03 ended in SIGNOFF OPEN for the channel,
+whose only open rows are the pending ones below, and SIGNOFF PASS for the drawn core; the sequencer bench caught
+all four planted faults.
 
 | Row | Figure | Limit | Corner | Bench | From | Status |
 |---|---|---|---|---|---|---|
